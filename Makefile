@@ -1,0 +1,40 @@
+# BUKAF build, tests and sign-off
+include mk/tables.mk
+include mk/logic.mk
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+.PHONY: all setup test signoff ci check-gates clean
+
+all: tables plots check-gates
+
+# APT AND PIP PACKAGES
+setup:
+	apt-get update -qq
+	apt-get install -y -qq make rsync
+	$(PYTHON) -m pip install -q pytest matplotlib numpy
+
+# GATE NETLIST, rebuilt from the RTL and compared with the committed one
+check-gates: build/rtl/trim_reg.spice
+	diff -u circuits/trim_reg.spice build/rtl/trim_reg.spice
+
+build/rtl/trim_reg.spice: $(TRIM_REG_SYNTH) scripts/gate_netlist.py
+	$(PYTHON) scripts/gate_netlist.py $< -o $@
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || exit 1; \
+	  cat signoff/pending; \
+	done
+
+ci: all test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+import numpy as np
+
+from bukaf import bench, measure
+
+BAND = (10e3, 1.1e6)
+
+
+def run(corner):
+    session = bench.open_session(corner, bench.deck(corner, "noise"))
+    result = bench.trim(session, corner)
+    bench.mission_mode(session, corner, result.code)
+
+    # INPUT DEVICE BIAS of one transconductor, for the noise budget
+    plot = session.run("op")
+    device = "@n.xdut.xhq.xgint.xmip.nsg13_lv_pmos"
+    gmb = abs(float(session.evaluate(f"{device}[gmb]", plot)[0]))
+    current = abs(float(session.evaluate(f"{device}[ids]", plot)[0]))
+    bench.report("input_gmb_us", gmb * 1e6)
+    bench.report("input_current_ua", current * 1e6)
+    bench.report("input_gmb_per_id", gmb / current)
+    session.destroy(plot)
+
+    # NOISE of the differential output, the source resistors included
+    plot = session.run(f"noise v(outp,outm) vinp dec 40 {BAND[0]:.6g} {1.2 * BAND[1]:.6g}")
+    freqs = np.real(session.vector("frequency", plot))
+    density = np.real(session.vector("onoise_spectrum", plot))
+    rms = measure.integrated_noise_rms(freqs, density, *BAND)
+    bench.report("output_noise_uvrms", rms * 1e6)
+
+
+if __name__ == "__main__":
+    bench.main(run)

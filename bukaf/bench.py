@@ -1,0 +1,215 @@
+"""Shared parts of the BUKAF command testbenches: the deck, the trim and the mode change."""
+
+import os
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+from pathlib import Path
+
+from bukaf import measure
+from bukaf import trim as trim_search
+from bukaf.ngspice import NgspiceError, Session
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Levels above the leaf cells; the sign-off netlist holds the leaves.
+LEVELS = ("biquad_lq", "biquad_hq", "bias_dac", "cmfb_master", "bukaf_core")
+
+TRIM_VDD = 0.6
+TRIM_TEMP = 27.0
+IREF = 1e-6
+IREF_TNOM = 300.15
+INPUT_RESISTANCE = 10e3
+OUTPUT_LOAD = 200e-15
+PROBE_LOAD = 10e-12
+PIN_RESISTANCE = 1e3
+REFERENCE_RESISTANCE = 1e9
+REFERENCE_CAPACITANCE = 1e-12
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    vdd_test: float
+    directory: Path
+    header: Path
+    netlist: Path
+
+
+def corner_from_environment():
+    names = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VDD_TEST",
+             "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError("missing environment: " + " ".join(missing))
+    corner = Corner(name=os.environ["SIGNOFF_CORNER"],
+                    vdd=float(os.environ["SIGNOFF_VDD"]),
+                    temp=float(os.environ["SIGNOFF_TEMP"]),
+                    vdd_test=float(os.environ["SIGNOFF_VDD_TEST"]),
+                    directory=Path(os.environ["SIGNOFF_DIR"]),
+                    header=Path(os.environ["SIGNOFF_HEADER"]),
+                    netlist=Path(os.environ["SIGNOFF_NETLIST"]))
+    for path in (corner.header, corner.netlist):
+        if not path.is_file():
+            raise RuntimeError(f"missing file {path}")
+    return corner
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+# DECK
+def deck(corner, title, levels=LEVELS, top="bukaf_core", extra=(), tone=None, supply_ramp=None,
+         pins=True):
+    """Lines of a deck: models, cells, the macro with its pins driven, loads and the input.
+
+    tone = (amplitude_each_side, frequency) adds a differential sine for transients;
+    supply_ramp = (seconds, final_volts) ramps vdd from 0 in transients, while the
+    operating point and AC analyses keep 0.6 V."""
+    lines = [f"* BUKAF {title} testbench",
+             f".include {corner.header}",
+             f".include {corner.netlist}"]
+    lines += [f".include {ROOT / 'circuits' / (level + '.spice') if isinstance(level, str) else level}"
+              for level in levels]
+    lines += [
+        "",
+        "* SUPPLIES",
+        f"vdd vdd 0 dc {TRIM_VDD}" + (f" pwl(0 0 {supply_ramp[0]} {supply_ramp[1]})" if supply_ramp else ""),
+        f"vdt vdd_test 0 dc {corner.vdd_test}",
+        "",
+        "* PTAT REFERENCE, sunk by the macro, with the source's own impedance and pad",
+        f"biref vdd iref i = {IREF}*(temper+273.15)/{IREF_TNOM}",
+        f"rref vdd iref {REFERENCE_RESISTANCE}",
+        f"cref iref 0 {REFERENCE_CAPACITANCE}",
+        "",
+        "* CONTROL PINS at vdd levels, each from a 1 kOhm driver",
+    ]
+    for pin in ([f"code{bit}" for bit in range(5)] + ["test_en"]) if pins else []:
+        lines += [f"vk_{pin} k_{pin} 0 dc 0",
+                  f"bd_{pin} d_{pin} 0 v = v(vdd)*v(k_{pin})",
+                  f"rd_{pin} d_{pin} {pin} {PIN_RESISTANCE}"]
+    lines += [
+        "",
+        "* INPUT at vdd/2 through 10 kOhm a side",
+        "bcm cm 0 v = v(vdd)/2",
+        "vinp sp cm dc 0 ac 0.5" + (f" sin(0 {tone[0]} {tone[1]})" if tone else ""),
+        "vinm sm cm dc 0 ac 0.5 180" + (f" sin(0 {-tone[0]} {tone[1]})" if tone else ""),
+        f"rsp sp inp {INPUT_RESISTANCE}",
+        f"rsm sm inm {INPUT_RESISTANCE}",
+        "",
+        "* LOADS",
+        f"clp outp 0 {OUTPUT_LOAD}",
+        f"clm outm 0 {OUTPUT_LOAD}",
+    ]
+    for pin in ("tbi_p", "tbi_m", "tbo_p", "tbo_m"):
+        lines.append(f"cprobe_{pin} {pin} 0 {PROBE_LOAD}")
+    lines += list(extra)
+    if top:
+        lines += ["", "xdut inp inm outp outm iref code0 code1 code2 code3 code4 test_en",
+                  f"+ tbi_p tbi_m tbo_p tbo_m vdd vdd_test 0 {top}"]
+    lines.append(".end")
+    return lines
+
+
+def transient_options(session):
+    # SG13G2 runs stop with "timestep too small" under trapezoidal integration
+    session.command("option method=gear reltol=1e-4")
+
+
+def open_session(corner, lines):
+    # ngspice takes one card a string, so entries that hold several lines are split
+    lines = "\n".join(lines).splitlines()
+    (corner.directory / "deck.spice").write_text("\n".join(lines) + "\n")
+    return Session(lines, corner.directory / "ngspice.log")
+
+
+# MODES
+def apply_code(session, code):
+    if not 0 <= code <= 31:
+        raise ValueError(f"code {code} out of range")
+    for bit in range(5):
+        session.alter(f"vk_code{bit}", (code >> bit) & 1)
+
+
+def test_mode(session, corner):
+    session.alter("vdd", TRIM_VDD)
+    session.alter("vdt", corner.vdd_test)
+    session.alter("vk_test_en", 1)
+    session.set_temperature(TRIM_TEMP)
+
+
+def mission_mode(session, corner, code):
+    apply_code(session, code)
+    session.alter("vk_test_en", 0)
+    session.alter("vdt", 0)
+    session.alter("vdd", corner.vdd)
+    session.set_temperature(corner.temp)
+
+
+def trim(session, corner):
+    """Production trim through both test buffers at 0.6 V and 27 C; logs every step."""
+    test_mode(session, corner)
+    instrument = trim_search.NgspiceInstrument(
+        session, lambda code: apply_code(session, code),
+        "v(tbo_p)-v(tbo_m)", "v(tbi_p)-v(tbi_m)")
+    result = trim_search.search(instrument)
+    trim_search.write_log(result, corner.directory / "trim.log")
+    report("trim_code", result.code)
+    report("trim_error_db", result.error_db)
+    report("trim_pinned", 1 if result.pinned else 0)
+    return result
+
+
+def main(body):
+    """Runs one bench body(corner); any simulation or measurement failure exits non-zero."""
+    try:
+        body(corner_from_environment())
+    except (NgspiceError, ValueError, RuntimeError, OSError) as error:
+        print(f"bench failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
+
+
+# LOOP PROBES
+def probed_levels(corner, edits):
+    """Copies of the level files with some nets split, for loop-gain probes.
+
+    edits maps a level name to (old, new) text pairs; each old text must occur exactly once."""
+    paths = []
+    for level in LEVELS:
+        source = ROOT / "circuits" / (level + ".spice")
+        if level not in edits:
+            paths.append(source)
+            continue
+        text = source.read_text()
+        for old, new in edits[level]:
+            if text.count(old) != 1:
+                raise RuntimeError(f"probe edit of {level} found {text.count(old)} copies of {old!r}")
+            text = text.replace(old, new)
+        copy = corner.directory / (level + "_probe.spice")
+        copy.write_text(text)
+        paths.append(copy)
+    return paths
+
+
+def loop_gain(session, probe, injector, driver, load, sweep):
+    """Loop gain by Middlebrook's double injection at one break.
+
+    probe is a 0 V series source from the load side (+) to the driver side (-), injector a
+    current source into the load side; both carry AC 0 until used here."""
+    session.command(f"alter {probe} acmag=1")
+    plot = session.run(f"ac {sweep}")
+    freqs = np.real(session.vector("frequency", plot))
+    voltage_ratio = -session.evaluate(f"v({driver})", plot) / session.evaluate(f"v({load})", plot)
+    session.destroy(plot)
+    session.command(f"alter {probe} acmag=0")
+    session.command(f"alter {injector} acmag=1")
+    plot = session.run(f"ac {sweep}")
+    current = session.evaluate(f"i({probe})", plot)
+    session.destroy(plot)
+    session.command(f"alter {injector} acmag=0")
+    # the probe's current flows from the load side into the driver, against the driver's own
+    return freqs, measure.double_injection(voltage_ratio, current / (1 - current))

@@ -1,0 +1,191 @@
+import csv
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+CSV_HEADER = ["code", "frequency_hz", "real", "imag"]
+
+
+@dataclass
+class TrimResult:
+    code: int
+    attenuation_db: float
+    error_db: float
+    pinned: bool
+    steps: list = field(default_factory=list)  # (code, attenuation_db) in measurement order
+
+
+# INSTRUMENTS
+class ReplayInstrument:
+    """Replays stored responses, either a table code -> H on a grid or a callable H(code, f)."""
+
+    def __init__(self, responses, freqs=None):
+        if callable(responses):
+            self._law = responses
+            return
+        self._law = None
+        self.freqs = np.asarray(freqs, dtype=float)
+        if self.freqs.ndim != 1 or self.freqs.size < 1 or np.any(self.freqs <= 0):
+            raise ValueError("replay needs a positive frequency grid")
+        if np.any(np.diff(self.freqs) <= 0):
+            raise ValueError("replay frequency grid must be strictly increasing")
+        self.table = {}
+        for code, response in responses.items():
+            response = np.asarray(response, dtype=complex)
+            if response.shape != self.freqs.shape or not np.all(np.isfinite(response)):
+                raise ValueError(f"response of code {code} does not fit the frequency grid")
+            if np.any(response == 0):
+                raise ValueError(f"response of code {code} has zero magnitude")
+            self.table[int(code)] = response
+
+    @classmethod
+    def from_csv(cls, path, codes=range(32)):
+        rows = {}
+        with open(path, newline="") as handle:
+            reader = csv.reader(handle)
+            header = next(reader, None)
+            if header is None or [name.strip() for name in header] != CSV_HEADER:
+                raise ValueError(f"{path}: header must be {','.join(CSV_HEADER)}")
+            for number, row in enumerate(reader, start=2):
+                if not row:
+                    continue
+                if len(row) != len(CSV_HEADER):
+                    raise ValueError(f"{path}:{number}: expected {len(CSV_HEADER)} columns, "
+                                     f"got {len(row)}")
+                try:
+                    code = int(row[0])
+                    frequency, real, imag = (float(value) for value in row[1:])
+                except ValueError:
+                    raise ValueError(f"{path}:{number}: non-numeric value in {row}") from None
+                if not all(math.isfinite(value) for value in (frequency, real, imag)):
+                    raise ValueError(f"{path}:{number}: non-finite value in {row}")
+                rows.setdefault(code, []).append((frequency, complex(real, imag)))
+
+        expected = set(codes)
+        if set(rows) != expected:
+            missing = sorted(expected - set(rows))
+            extra = sorted(set(rows) - expected)
+            raise ValueError(f"{path}: missing codes {missing}, unexpected codes {extra}")
+
+        grid = None
+        responses = {}
+        for code, points in rows.items():
+            points.sort(key=lambda point: point[0])
+            freqs = [point[0] for point in points]
+            if grid is None:
+                grid = freqs
+            elif freqs != grid:
+                raise ValueError(f"{path}: code {code} is not on the same frequency grid")
+            responses[code] = [point[1] for point in points]
+        return cls(responses, grid)
+
+    def ratio(self, code, freqs):
+        freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
+        if self._law is not None:
+            return np.array([complex(self._law(code, f)) for f in freqs])
+        if code not in self.table:
+            raise ValueError(f"no replay response for code {code}")
+        low, high = self.freqs[0], self.freqs[-1]
+        if np.any(freqs < low * (1 - 1e-9)) or np.any(freqs > high * (1 + 1e-9)):
+            raise ValueError(f"frequencies {freqs} leave the replay grid {low}..{high} Hz")
+
+        # magnitude and phase are interpolated in log frequency
+        response = self.table[code]
+        log_grid = np.log(self.freqs)
+        log_f = np.log(np.clip(freqs, low, high))
+        magnitude = np.interp(log_f, log_grid, np.log(np.abs(response)))
+        phase = np.interp(log_f, log_grid, np.unwrap(np.angle(response)))
+        return np.exp(magnitude + 1j * phase)
+
+
+class NgspiceInstrument:
+    """Measures the test-buffer ratio in an ngspice Session, one small AC run per frequency."""
+
+    def __init__(self, session, apply_code, out_expr, in_expr):
+        self.session = session
+        self.apply_code = apply_code
+        self.out_expr = out_expr
+        self.in_expr = in_expr
+
+    def ratio(self, code, freqs):
+        self.apply_code(code)
+        values = []
+        for frequency in np.atleast_1d(freqs):
+            plot = self.session.run(f"ac lin 1 {frequency:.12g} {frequency:.12g}")
+            out = self.session.evaluate(self.out_expr, plot)[0]
+            into = self.session.evaluate(self.in_expr, plot)[0]
+
+            # the trim loop makes many runs, so each plot is dropped once read
+            self.session.destroy(plot)
+            if into == 0:
+                raise ValueError(f"direct path is zero at {frequency} Hz for code {code}")
+            values.append(complex(out) / complex(into))
+        return np.array(values)
+
+
+# SEARCH
+def format_step(code, attenuation):
+    return f"code {code:2d}  a {attenuation:+.4f} dB"
+
+
+def attenuation(instrument, code, f_cut=1e6, f_low=10e3):
+    ratio = np.asarray(instrument.ratio(code, [f_low, f_cut]), dtype=complex)
+    if ratio.shape != (2,) or not np.all(np.isfinite(ratio)) or np.any(ratio == 0):
+        raise ValueError(f"code {code}: unusable ratio {ratio}")
+    return 20 * math.log10(abs(ratio[1] / ratio[0]))
+
+
+def search(instrument, f_cut=1e6, f_low=10e3, target_db=-3.01, codes=range(32), log=None):
+    """Find the code whose attenuation at f_cut is closest to target_db.
+
+    codes lists the codes in order of rising cutoff, so a DAC with a
+    different bit order is searched by passing its own order."""
+    codes = list(codes)
+    if not codes or len(set(codes)) != len(codes):
+        raise ValueError("codes must be a non-empty list of distinct codes")
+    measured = {}
+    steps = []
+
+    def measure(index):
+        code = codes[index]
+        if code not in measured:
+            measured[code] = attenuation(instrument, code, f_cut, f_low)
+            steps.append((code, measured[code]))
+            if log is not None:
+                log(format_step(code, measured[code]))
+        return measured[code]
+
+    # bisection for the crossing
+    low, high = 0, len(codes) - 1
+    below_top = measure(high) < target_db
+    above_bottom = measure(low) > target_db
+    bracketed = not below_top and not above_bottom
+    if bracketed:
+        while high - low > 1:
+            middle = (low + high) // 2
+            if measure(middle) <= target_db:
+                low = middle
+            else:
+                high = middle
+    elif above_bottom:
+        high = low
+    else:
+        low = high
+
+    # neighbours, so that a non-monotonic DAC step cannot trap the bisection
+    for index in range(max(0, low - 2), min(len(codes), high + 3)):
+        measure(index)
+
+    best = min(steps, key=lambda step: abs(step[1] - target_db))
+    pinned = not bracketed and best[0] in (codes[0], codes[-1])
+    return TrimResult(code=best[0], attenuation_db=best[1], error_db=best[1] - target_db,
+                      pinned=pinned, steps=steps)
+
+
+def write_log(result, path):
+    with open(path, "w") as handle:
+        for code, value in result.steps:
+            handle.write(format_step(code, value) + "\n")
+        handle.write(f"trim code {result.code}  a {result.attenuation_db:+.4f} dB  "
+                     f"error {result.error_db:+.4f} dB  pinned {'yes' if result.pinned else 'no'}\n")

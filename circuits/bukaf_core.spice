@@ -1,0 +1,24 @@
+* BUKAF analog core: both biquads, common-mode and bias blocks, test buffers
+
+.subckt bukaf_core inp inm outp outm iref code0 code1 code2 code3 code4 test_en
++ tbi_p tbi_m tbo_p tbo_m vdd vdd_test vss
+
+* FILTER
+xlq inp inm midp midm vbp vrcm vcf vdd vss biquad_lq
+xhq midp midm outp outm vbp vrcm vcf vdd vss biquad_hq
+
+* BIAS AND COMMON MODE
+xref vcm vdd vss vcm_ref
+xdac iref code0 code1 code2 code3 code4 test_en vcm vbp vbp vcf vbt vbt_test vdd vdd_test vss bias_dac
+xcmfb vcm vrcm vrcm vbp vcf vbt vdd vss cmfb_master
+
+* TEST BUFFERS
+xtbi inp inm tbi_p tbi_m vbt_test vdd_test vss test_buffer
+xtbo outp outm tbo_p tbo_m vbt_test vdd_test vss test_buffer
+
+* WIRE LOADS
+* estimate for the runs between the biquads and to the buffers
+xwmp midp vss cparasitic c=30f
+xwmm midm vss cparasitic c=30f
+
+.ends bukaf_core

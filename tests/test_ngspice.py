@@ -1,0 +1,92 @@
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE_SCRIPT = ROOT / "tests" / "cases" / "ngspice_case.py"
+BOLTZMANN = 1.380649e-23
+
+
+def run_case(name, folder):
+    """libngspice allows one session per process, so every case runs in its own."""
+    env = dict(os.environ, PYTHONPATH=str(ROOT), OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    done = subprocess.run([sys.executable, str(CASE_SCRIPT), name], cwd=folder, env=env,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr[-3000:]
+    return json.loads(done.stdout.strip().splitlines()[-1])
+
+
+def test_rc_lowpass_corner(tmp_path):
+    result = run_case("rc_lowpass", tmp_path)
+    assert result["complex"]
+    assert result["cutoff_hz"] == pytest.approx(159.15e3, rel=2e-3)
+    assert "Doing analysis" in (tmp_path / "session.log").read_text()
+
+
+def test_divider_op_alter_and_temperature(tmp_path):
+    result = run_case("divider", tmp_path)
+    assert not result["complex"]
+    assert result["out"] == pytest.approx(0.8, rel=1e-9)
+    assert result["current"] == pytest.approx(-0.4e-3, rel=1e-9)
+    assert result["altered"] == pytest.approx(0.4, rel=1e-9)
+
+    # r1 rises by 10 % at 127 C
+    assert result["hot"] == pytest.approx(0.6 * 2 / 3.1, rel=1e-6)
+
+
+def test_rc_step(tmp_path):
+    result = run_case("rc_step", tmp_path)
+    assert result["one_tau"] == pytest.approx(1 - math.exp(-1), abs=2e-3)
+    assert result["settling"] == pytest.approx(math.log(100) * 1e-6, rel=1e-2)
+    assert result["final"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_noise(tmp_path):
+    result = run_case("noise", tmp_path)
+    density = math.sqrt(4 * BOLTZMANN * 300.15 * 500)
+    assert result["density"] == pytest.approx(density, rel=1e-3)
+    assert result["rms"] == pytest.approx(density * math.sqrt(1.09e6), rel=1e-3)
+    assert result["spectrum_plot"] in result["plots"]
+
+
+def test_errors_raise(tmp_path):
+    result = run_case("errors", tmp_path)
+    for key in ("missing_vector", "missing_in_plot", "bad_expression", "bad_analysis",
+                "no_plot", "bad_command", "bad_device", "second_session"):
+        assert result[key], key
+    assert "one ngspice Session" in result["second_session"]
+    assert "TSTART" in result["bad_analysis"]
+    assert result["still_works"] == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("case,cause", [("syntax_error", "foo"),
+                                        ("missing_model", "nosuchmodel")])
+def test_bad_deck_raises(tmp_path, case, cause):
+    error = run_case(case, tmp_path)["error"]
+    assert error and cause in error
+
+
+def test_kit_nmos_loads_osdi(tmp_path):
+    result = run_case("kit_nmos", tmp_path)
+    assert 5e-6 < result["drain"] < 100e-6
+    assert abs(result["drain_off"]) < 1e-9
+
+
+def test_ngspice_instrument(tmp_path):
+    result = run_case("instrument", tmp_path)
+    assert result["code"] == 20
+    assert not result["pinned"]
+    assert result["steps"] <= 13
+
+    # first-order ratio at fc(20) = 1 MHz
+    for f, real, imag in zip((10e3, 1e6, 2e6), result["ratio_real"], result["ratio_imag"]):
+        expected = 1 / (1 + 1j * f / 1e6)
+        assert complex(real, imag) == pytest.approx(expected, rel=1e-6)
+
+    # plots are destroyed after each reading
+    assert len(result["plots"]) <= 2

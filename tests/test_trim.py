@@ -1,0 +1,162 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bukaf import trim
+
+CASES = Path(__file__).parent / "cases"
+
+
+def reverse_bits(code):
+    return int(f"{code:05b}"[::-1], 2)
+
+
+def butterworth4(f, fc):
+    s = 1j * f / fc
+    return 1 / ((s * s + 0.7653668647 * s + 1) * (s * s + 1.8477590650 * s + 1))
+
+
+def scale_for(current):
+    """k that puts the cutoff at exactly 1 MHz for the given DAC current (in LSB)."""
+    return (current / 48) ** 0.85
+
+
+def law(k, msb_error=0.0, reversed_bits=False):
+    def response(code, f):
+        dac = reverse_bits(code) if reversed_bits else code
+        current = 34 + dac - (msb_error if dac >= 16 else 0.0)
+        return butterworth4(f, 1e6 * (current / 48) ** 0.85 / k)
+    return response
+
+
+# SEARCH
+@pytest.mark.parametrize("expected", [5, 10, 14, 20])
+def test_finds_the_code(expected):
+    result = trim.search(trim.ReplayInstrument(law(scale_for(34 + expected))))
+    assert result.code == expected
+    assert not result.pinned
+    assert abs(result.error_db) < 0.01
+    assert result.attenuation_db == pytest.approx(-3.0103, abs=1e-3)
+
+    # bisection plus neighbours, never a full sweep
+    codes = [code for code, _ in result.steps]
+    assert len(codes) == len(set(codes)) <= 13
+
+
+def test_reset_code_from_table():
+    freqs = np.array([1e4, 1e6])
+    responses = {code: law(1.0)(code, freqs) for code in range(32)}
+    result = trim.search(trim.ReplayInstrument(responses, freqs))
+    assert result.code == 14
+
+
+def test_reversed_bit_order():
+    expected = 6
+    assert reverse_bits(expected) == 12
+    straight = trim.search(trim.ReplayInstrument(law(scale_for(34 + expected))))
+    assert straight.code == expected
+
+    # a DAC wired MSB-first is searched in its own order of rising current
+    order = [reverse_bits(dac) for dac in range(32)]
+    crossed = trim.ReplayInstrument(law(scale_for(34 + expected), reversed_bits=True))
+    assert trim.search(crossed, codes=order).code == reverse_bits(expected)
+
+
+def test_non_monotonic_msb_step():
+    # the MSB is 1.5 LSB weak, so code 16 gives less current than code 15
+    # and the bisection brackets 14/15 while the best code is 16
+    instrument = trim.ReplayInstrument(law(scale_for(48.55), msb_error=1.5))
+    a15 = trim.attenuation(instrument, 15)
+    a16 = trim.attenuation(instrument, 16)
+    assert a16 < -3.01 < a15
+    result = trim.search(instrument)
+    assert result.code == 16
+    assert abs(result.error_db) < abs(a15 + 3.01)
+    assert not result.pinned
+
+
+@pytest.mark.parametrize("k,code", [(scale_for(65) * 1.2, 31), (scale_for(34) / 1.2, 0)])
+def test_pinned(k, code):
+    result = trim.search(trim.ReplayInstrument(law(k)))
+    assert result.code == code
+    assert result.pinned
+    assert abs(result.error_db) > 0.5
+
+
+def test_end_code_inside_range_is_not_pinned():
+    result = trim.search(trim.ReplayInstrument(law(scale_for(65) / 1.005)))
+    assert result.code == 31
+    assert not result.pinned
+
+
+def test_log(tmp_path):
+    lines = []
+    result = trim.search(trim.ReplayInstrument(law(1.0)), log=lines.append)
+    assert len(lines) == len(result.steps)
+    assert lines[0] == trim.format_step(*result.steps[0])
+
+    path = tmp_path / "trim.log"
+    trim.write_log(result, path)
+    text = path.read_text().splitlines()
+    assert text[:-1] == lines
+    assert text[-1].startswith("trim code 14 ")
+    assert "pinned no" in text[-1]
+
+
+def test_bad_codes_and_ratios():
+    with pytest.raises(ValueError):
+        trim.search(trim.ReplayInstrument(law(1.0)), codes=[])
+    with pytest.raises(ValueError):
+        trim.search(trim.ReplayInstrument(law(1.0)), codes=[1, 2, 2])
+    with pytest.raises(ValueError):
+        trim.search(trim.ReplayInstrument(lambda code, f: float("nan")))
+    table = trim.ReplayInstrument({0: [1, 1]}, [1e4, 1e6])
+    with pytest.raises(ValueError):
+        table.ratio(1, [1e4, 1e6])
+    with pytest.raises(ValueError):
+        table.ratio(0, [1e4, 2e6])
+
+
+# SWEEP FILES
+def test_sweep_file():
+    instrument = trim.ReplayInstrument.from_csv(CASES / "trim_sweep.csv")
+    assert trim.search(instrument).code == 14
+
+    assert instrument.ratio(14, [1e6])[0] == pytest.approx(butterworth4(1e6, 1e6), rel=1e-9)
+
+
+def test_table_interpolation():
+    freqs = np.logspace(4, 7, 61)
+    instrument = trim.ReplayInstrument({14: butterworth4(freqs, 1e6)}, freqs)
+    for f in (3.3e5, 1.37e6):
+        assert instrument.ratio(14, [f])[0] == pytest.approx(butterworth4(f, 1e6), rel=1e-2)
+
+
+def garble(tmp_path, edit):
+    lines = (CASES / "trim_sweep.csv").read_text().splitlines()
+    path = tmp_path / "sweep.csv"
+    path.write_text("\n".join(edit(lines)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: [line for line in lines if not line.startswith("7,")],
+    lambda lines: lines[:-1],
+    lambda lines: lines[:20] + [lines[20].replace(",", ";", 1)] + lines[21:],
+    lambda lines: lines[:20] + [lines[20] + ",0"] + lines[21:],
+    lambda lines: lines[:20] + ["3,1e4,abc,0"] + lines[21:],
+    lambda lines: lines[:20] + ["3,1e4,nan,0"] + lines[21:],
+    lambda lines: lines + ["32,1e4,1,0"],
+    lambda lines: lines[1:],
+    lambda lines: [],
+], ids=["missing code", "missing point", "separator", "extra column", "text", "nan",
+        "extra code", "no header", "empty"])
+def test_garbled_sweep_file(tmp_path, edit):
+    with pytest.raises(ValueError):
+        trim.ReplayInstrument.from_csv(garble(tmp_path, edit))
+
+
+def test_missing_sweep_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        trim.ReplayInstrument.from_csv(tmp_path / "absent.csv")
