@@ -1,3 +1,5 @@
+import numpy as np
+
 from bukaf import bench, measure
 
 SWEEP = "dec 20 10 1g"
@@ -35,15 +37,27 @@ def run(corner):
     result = bench.trim(session, corner)
     bench.mission_mode(session, corner, result.code)
 
-    # LOOP GAINS at both ends of the code range
+    # LOOP GAINS at both ends of the code range; a railed loop leaves nodes with no small-signal
+    # path at slow_cold, so every node gets 1 TOhm to ground
+    session.command("option rshunt=1e12")
     margins = {}
+    unmeasured = []
     for code in CODES:
         bench.apply_code(session, code)
         for name, (probe, injector, driver, load) in LOOPS.items():
+            key = f"{name}_code{code}"
             freqs, gain = bench.loop_gain(session, probe, injector, driver, load, SWEEP)
-            margins[f"{name}_code{code}"] = measure.phase_margin_deg(freqs, gain)
-    for name, value in margins.items():
-        bench.report(f"pm_{name}_deg", value)
+            bench.report(f"lf_gain_{key}_db", 20 * np.log10(abs(gain[0])))
+            try:
+                margins[key] = measure.phase_margin_deg(freqs, gain)
+            except ValueError as error:
+                unmeasured.append(f"{key}: {error}")
+                continue
+            bench.report(f"pm_{key}_deg", margins[key])
+
+    # a loop with no unity-gain crossing does not regulate, so the row has no figure here
+    if unmeasured:
+        raise RuntimeError("; ".join(unmeasured))
     worst_name, worst_value = measure.worst(margins, larger_is_worse=False)
     print(f"worst loop: {worst_name}")
     bench.report("phase_margin_deg", worst_value)
