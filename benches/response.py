@@ -5,6 +5,7 @@ from bukaf import bench, measure
 CUTOFF = 1e6
 CUTOFF_LIMIT_PCT = 4.0
 CM_LIMIT = 0.040
+LOAD_STEP = 20e-15
 
 
 def run(corner):
@@ -19,6 +20,15 @@ def run(corner):
     cutoff = measure.cutoff_hz(freqs, response)
     error_pct = abs(cutoff / CUTOFF - 1) * 100
 
+    # LOAD STEP after trim, the most the port allows (20 fF a side)
+    session.command(f"alter clp {bench.OUTPUT_LOAD + LOAD_STEP:.6g}")
+    session.command(f"alter clm {bench.OUTPUT_LOAD + LOAD_STEP:.6g}")
+    plot = session.run("ac dec 40 10k 10meg")
+    stepped = measure.cutoff_hz(np.real(session.vector("frequency", plot)),
+                                session.evaluate("v(outp)-v(outm)", plot))
+    session.command(f"alter clp {bench.OUTPUT_LOAD:.6g}")
+    session.command(f"alter clm {bench.OUTPUT_LOAD:.6g}")
+
     # OUTPUT COMMON MODE of every biquad node
     plot = session.run("op")
     nodes = ["outp", "outm", "xdut.midp", "xdut.midm",
@@ -30,6 +40,7 @@ def run(corner):
     bench.report("cutoff_error_pct", error_pct)
     bench.report("atten_4mhz_db", measure.attenuation_db(freqs, response, 4e6))
     bench.report("cm_error_mv", cm_error * 1e3)
+    bench.report("load_step_shift_pct", abs(stepped / cutoff - 1) * 100)
     bench.report("trim_pass", 1 if error_pct <= CUTOFF_LIMIT_PCT and cm_error <= CM_LIMIT else 0)
 
 

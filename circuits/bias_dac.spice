@@ -53,6 +53,10 @@ xmtt dtt iref vss vss sg13_lv_nmos w=48u l=4u ng=24
 xmst vbt_test test_en dtt vss sg13_lv_nmos w=4u l=0.5u
 xmtp vbt_test vbt_test vdd_test vdd_test sg13_lv_pmos w=0.5u l=0.5u
 
+* N-WELL CAPACITANCE
+* estimate for the wells of the replica and the tail diode, on vcm
+xcwr vcm vss cparasitic c=15f
+
 * WIRE LOADS
 * estimate
 xwx x vss cparasitic c=10f

@@ -27,6 +27,10 @@ xea vcm om vrcm vbt vdd vss error_amp
 * dominant pole on vrcm, about 1.5 pF
 xcc vrcm vss cap_cmim w=32u l=32u
 
+* N-WELL CAPACITANCE
+* estimate for the replica's shared well, on vcm
+xcwi vcm vss cparasitic c=10f
+
 * WIRE LOADS
 * estimate
 xwom om vss cparasitic c=5f

@@ -242,35 +242,26 @@ def make_plots(results, folder):
                 return curve
         return None
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
-    for corner, temp in (('tt', 27), ('ss', 27), ('ff', 27), ('tt', 0), ('tt', 70)):
-        curve = pick('pmos', corner, temp, 0.30, 1e-6)
-        if curve is not None:
-            axes.semilogx(curve['id_wl'], curve['gmb_id'], label=f'{corner} {temp} C')
-    axes.set_xlabel('ID/(W/L) [A]')
-    axes.set_ylabel('gmb/ID [1/V]')
-    axes.set_title('sg13_lv_pmos, L = 1 um, bulk forward biased by 0.30 V')
-    axes.set_xlim(1e-11, 1e-5)
-    axes.grid(True, which='both', alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(folder / 'gmbid_pmos.png')
-    plt.close(figure)
+    def save(lines, ylabel, title, right, name):
+        figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+        for curve, key, label in lines:
+            if curve is not None:
+                axes.semilogx(curve['id_wl'], curve[key], label=label)
+        axes.set_xlabel('ID/(W/L) [A]')
+        axes.set_ylabel(ylabel)
+        axes.set_title(title)
+        axes.set_xlim(1e-11, right)
+        axes.grid(True, which='both', alpha=0.3)
+        axes.legend()
+        figure.tight_layout()
+        figure.savefig(folder / name)
+        plt.close(figure)
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
-    for length in LENGTHS:
-        curve = pick('nmos', 'tt', 27, 0.0, length)
-        if curve is not None:
-            axes.semilogx(curve['id_wl'], curve['gm_id'], label=f'L = {length * 1e6:g} um')
-    axes.set_xlabel('ID/(W/L) [A]')
-    axes.set_ylabel('gm/ID [1/V]')
-    axes.set_title('sg13_lv_nmos, tt 27 C, VDS = 0.3 V')
-    axes.set_xlim(1e-11, 1e-4)
-    axes.grid(True, which='both', alpha=0.3)
-    axes.legend()
-    figure.tight_layout()
-    figure.savefig(folder / 'gmid_nmos.png')
-    plt.close(figure)
+    save([(pick('pmos', corner, temp, 0.30, 1e-6), 'gmb_id', f'{corner} {temp} C')
+          for corner, temp in (('tt', 27), ('ss', 27), ('ff', 27), ('tt', 0), ('tt', 70))],
+         'gmb/ID [1/V]', 'sg13_lv_pmos, L = 1 um, bulk forward biased by 0.30 V', 1e-5, 'gmbid_pmos.png')
+    save([(pick('nmos', 'tt', 27, 0.0, length), 'gm_id', f'L = {length * 1e6:g} um') for length in LENGTHS],
+         'gm/ID [1/V]', 'sg13_lv_nmos, tt 27 C, VDS = 0.3 V', 1e-4, 'gmid_nmos.png')
 
 
 # MAIN

@@ -68,6 +68,7 @@ All figures are from the schematic netlist (no layout is drawn yet), with estima
 | trim_yield (slow_cold, 30 samples) | 28 of 30 | | 0 of 30 | | open |
 | cm_loop_pm | 45 deg | 46.2 deg (vbp loop) | no crossing at code 31 | 52.9 deg | open |
 | cm_settle | 20 us | 10.8 us | 41.1 us | 1.5 us | open |
+| cutoff_load_step (project row), 20 fF more a side after trim | 0.5 % | 0.30 % | | | met at tt |
 | atten_4mhz (stretch) | 44 dB | 47.6 dB | 46.7 dB | 41.5 dB | printed only |
 
 The gm/ID and gmb/ID tables of the kit's devices are built with `make tables` (`scripts/gmid_tables.py`). The input pair runs at 137 nA per square, where the tables give gmb/ID = 5.0 /V at tt, 27 C and 0.30 V forward bias.

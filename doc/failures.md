@@ -48,4 +48,8 @@ The slave common-mode loop's phase rises through +180 degrees on its way to the 
 
 ## Common mode slews on nA currents after a rail start
 
-The load-gate nodes are charged only by icmfb (about 2 nA for each node) and discharged by the Rcm devices, so after a start with the outputs at a rail the common mode took 45 us to settle within 10 mV (startup bench, tt). This is open: the fix needs a larger icmfb or a start-up clamp on the load gates, traded against the Rcm loading of the filter nodes.
+The load-gate nodes are charged only by icmfb (then about 2 nA for each node) and discharged by the Rcm devices, so after a start with the outputs at a rail the common mode took 45 us to settle within 10 mV (startup bench, tt). icmfb went up five times (about 5 nA for each Rcm), which brought tt to 10.8 us. The extra Rcm loading cost 0.4 dB of gain, which the wider input cell makes up. slow_cold still takes 41 us (see the next note).
+
+## Load gates reach the rail at slow_cold
+
+The degenerated loads need their gate at about 0.54 V at slow_cold and code 29 (VGS near 0.41 V plus 0.12 V across Rs), so the icmfb sources, which sit between vdd = 0.55 V and the load-gate node, lose their headroom. At code 31 the master and slave loops have no gain left, the cmloop bench finds no unity-gain crossing, and some mismatch samples lose their common mode. With the load gate also required above the output common mode at fast_hot, the window for the gate voltage is about 0.1 V wide against a spread of about 0.19 V over process, temperature and code. This is open. Ways out are less degeneration at the cost of noise, a load whose VGS tracks the PMOS side, or a different level shift.
