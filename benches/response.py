@@ -8,26 +8,31 @@ CM_LIMIT = 0.040
 LOAD_STEP = 20e-15
 
 
+def mission_cutoff(session):
+    plot = session.run("ac dec 40 10k 10meg")
+    freqs = np.real(session.vector("frequency", plot))
+    response = session.evaluate("v(outp)-v(outm)", plot)
+    return freqs, response, measure.cutoff_hz(freqs, response)
+
+
+def set_load(session, capacitance):
+    for capacitor in ("clp", "clm"):
+        session.command(f"alter {capacitor} {capacitance:.6g}")
+
+
 def run(corner):
     session = bench.open_session(corner, bench.deck(corner, "response"))
     result = bench.trim(session, corner)
 
     # MISSION MODE AC
     bench.mission_mode(session, corner, result.code)
-    plot = session.run("ac dec 40 10k 10meg")
-    freqs = np.real(session.vector("frequency", plot))
-    response = session.evaluate("v(outp)-v(outm)", plot)
-    cutoff = measure.cutoff_hz(freqs, response)
+    freqs, response, cutoff = mission_cutoff(session)
     error_pct = abs(cutoff / CUTOFF - 1) * 100
 
     # LOAD STEP after trim, the most the port allows (20 fF a side)
-    session.command(f"alter clp {bench.OUTPUT_LOAD + LOAD_STEP:.6g}")
-    session.command(f"alter clm {bench.OUTPUT_LOAD + LOAD_STEP:.6g}")
-    plot = session.run("ac dec 40 10k 10meg")
-    stepped = measure.cutoff_hz(np.real(session.vector("frequency", plot)),
-                                session.evaluate("v(outp)-v(outm)", plot))
-    session.command(f"alter clp {bench.OUTPUT_LOAD:.6g}")
-    session.command(f"alter clm {bench.OUTPUT_LOAD:.6g}")
+    set_load(session, bench.OUTPUT_LOAD + LOAD_STEP)
+    stepped = mission_cutoff(session)[2]
+    set_load(session, bench.OUTPUT_LOAD)
 
     # OUTPUT COMMON MODE of every biquad node
     plot = session.run("op")
