@@ -44,7 +44,7 @@ The design is a first cut at transistor level. It works at the typical corner an
 | vdd_test | supply | 1.2 V test pad (1.08 to 1.32 V), 0 V in mission mode |
 | inp, inm | input | differential input at vdd/2, from at most 10 kOhm a side |
 | outp, outm | output | differential output at vdd/2, for at most 200 fF a side; the operating load must be connected during trim and may change by at most 20 fF a side afterwards |
-| iref | input | 1 uA PTAT current sunk by the macro, pin at most 0.35 V (0.14 V at tt) |
+| iref | input | 1 uA PTAT current sunk by the macro, pin at most 0.35 V (0.14 V at tt in the schematic's operating point) |
 | rst_n, sclk, sdi, sle | input | register port on vdd levels, sclk at most 1 MHz |
 | sdo | output | read-back of the shift register |
 | tbi_p, tbi_m, tbo_p, tbo_m | output | test buffer outputs for a 10 pF probe |

@@ -24,7 +24,7 @@ The degenerated NMOS load still has an Early voltage near 2 V at 0.21 V drain-so
 
 ## DAC mirror gain from the drain step
 
-The reference diode sits at 0.14 V and the DAC branches at vcm, so the sub-threshold mirror gains 12 % (1.12 uA at code 14) and the inputs drew 6.1 uA each. The vbp replica was resized to that current. The same drain step makes the DAC gain move with supply, which the bias bench shows (9 % over the supply and temperature range at code 0); it is still open.
+The reference diode sits at 0.14 V and the DAC branches at vcm, so the sub-threshold mirror gains 12 % (1.12 uA at code 14) and the inputs drew 6.1 uA each. The vbp replica was resized to that current. The same drain step makes the DAC gain move with supply, which the bias bench on the schematic shows (9.1 % at tt and 18.6 % at fast_hot in the whole sign-off run); it is still open.
 
 ## System testbench lost its stimulus without an error
 
