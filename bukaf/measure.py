@@ -98,21 +98,40 @@ def attenuation_db(freqs, response, f, ref_index=0):
     return 20 * math.log10(magnitude[ref_index]) - gain_db_at(freqs, response, f)
 
 
-def shape_error_db(measured_gains_db, fc=1e6, order=4):
+def _worst_gain_error(measured_gains_db, ideal_db):
     if not measured_gains_db:
         raise ValueError("no measured gains")
-    fc = _scalar(fc, "fc")
-    if fc <= 0 or order <= 0:
-        raise ValueError("fc and order must be positive")
     worst_error = 0.0
     for f, gain in measured_gains_db.items():
         f = _scalar(f, "frequency")
         gain = _scalar(gain, f"gain at {f} Hz")
         if f <= 0:
             raise ValueError(f"frequency {f} must be positive")
-        ideal = -10 * math.log10(1 + (f / fc) ** (2 * order))
-        worst_error = max(worst_error, abs(gain - ideal))
+        worst_error = max(worst_error, abs(gain - ideal_db(f)))
     return worst_error
+
+
+def shape_error_db(measured_gains_db, fc=1e6, order=4):
+    """Largest distance of the gains from a Butterworth low-pass of the given order."""
+    fc = _scalar(fc, "fc")
+    if fc <= 0 or order <= 0:
+        raise ValueError("fc and order must be positive")
+    return _worst_gain_error(measured_gains_db,
+                             lambda f: -10 * math.log10(1 + (f / fc) ** (2 * order)))
+
+
+def section_error_db(measured_gains_db, f0, q):
+    """Largest distance of the gains from a second-order low-pass section of unity gain."""
+    f0 = _scalar(f0, "f0")
+    q = _scalar(q, "q")
+    if f0 <= 0 or q <= 0:
+        raise ValueError("f0 and q must be positive")
+
+    def ideal(f):
+        u = f / f0
+        return -10 * math.log10((1 - u * u) ** 2 + (u / q) ** 2)
+
+    return _worst_gain_error(measured_gains_db, ideal)
 
 
 def phase_margin_deg(freqs, loop_gain):

@@ -14,6 +14,9 @@ class TrimResult:
     error_db: float
     pinned: bool
     steps: list = field(default_factory=list)  # (code, attenuation_db) in measurement order
+    out_of_range: bool = True
+    reason: str = ""
+    half_step_db: float = 0.0  # half the step to the neighbour across the target
 
 
 # INSTRUMENTS
@@ -140,7 +143,10 @@ def search(instrument, f_cut=1e6, f_low=10e3, target_db=-3.01, codes=range(32), 
     """Find the code whose attenuation at f_cut is closest to target_db.
 
     codes lists the codes in order of rising cutoff, so a DAC with a
-    different bit order is searched by passing its own order."""
+    different bit order is searched by passing its own order. The result is
+    out of range when no two neighbouring measured codes straddle the target,
+    or when the best code misses it by more than half its step to the neighbour
+    across the target (the smaller step to a neighbour where none lies across)."""
     codes = list(codes)
     if not codes or len(set(codes)) != len(codes):
         raise ValueError("codes must be a non-empty list of distinct codes")
@@ -177,10 +183,42 @@ def search(instrument, f_cut=1e6, f_low=10e3, target_db=-3.01, codes=range(32), 
     for index in range(max(0, low - 2), min(len(codes), high + 3)):
         measure(index)
 
-    best = min(steps, key=lambda step: abs(step[1] - target_db))
-    pinned = not bracketed and best[0] in (codes[0], codes[-1])
-    return TrimResult(code=best[0], attenuation_db=best[1], error_db=best[1] - target_db,
-                      pinned=pinned, steps=steps)
+    # both neighbours of the best code, for its step size
+    position = {code: index for index, code in enumerate(codes)}
+    for _ in range(len(codes)):
+        best = min(steps, key=lambda step: abs(step[1] - target_db))[0]
+        around = [index for index in (position[best] - 1, position[best] + 1)
+                  if 0 <= index < len(codes)]
+        if all(codes[index] in measured for index in around):
+            break
+        for index in around:
+            measure(index)
+
+    # verdict
+    error = measured[best] - target_db
+    # the step is the one across the target where a neighbour lies beyond it, since the
+    # steps on either side of a code differ by a few per cent and the smaller one would
+    # reject a code that sits near the middle of its own step
+    across = [index for index in around
+              if (measured[codes[index]] - target_db) * (measured[best] - target_db) <= 0]
+    half_step = min((abs(measured[codes[index]] - measured[best]) / 2
+                     for index in (across or around)), default=0.0)
+    crossed = any((measured[low_code] - target_db) * (measured[high_code] - target_db) <= 0
+                  for low_code, high_code in zip(codes, codes[1:])
+                  if low_code in measured and high_code in measured)
+    pinned = not crossed and best in (codes[0], codes[-1])
+    out_of_range = pinned or not crossed or abs(error) > half_step
+    if pinned:
+        reason = f"pinned at code {best}"
+    elif not crossed:
+        reason = "target not bracketed"
+    elif abs(error) > half_step:
+        reason = f"best error {abs(error):.3f} dB exceeds half a step of {half_step:.3f} dB"
+    else:
+        reason = f"error {abs(error):.3f} dB within half a step of {half_step:.3f} dB"
+    return TrimResult(code=best, attenuation_db=measured[best], error_db=error, pinned=pinned,
+                      steps=steps, out_of_range=out_of_range, reason=reason,
+                      half_step_db=half_step)
 
 
 def write_log(result, path):
@@ -188,4 +226,5 @@ def write_log(result, path):
         for code, value in result.steps:
             handle.write(format_step(code, value) + "\n")
         handle.write(f"trim code {result.code}  a {result.attenuation_db:+.4f} dB  "
-                     f"error {result.error_db:+.4f} dB  pinned {'yes' if result.pinned else 'no'}\n")
+                     f"error {result.error_db:+.4f} dB  pinned {'yes' if result.pinned else 'no'}  "
+                     f"{'out of range' if result.out_of_range else 'in range'} ({result.reason})\n")

@@ -122,6 +122,36 @@ def test_shape_error_db():
             measure.shape_error_db(bad)
 
 
+def test_section_error_db():
+    q = 1.307
+    ideal = {f: -10 * math.log10((1 - (f / 1e6) ** 2) ** 2 + (f / 1e6 / q) ** 2)
+             for f in (2e5, 1e6, 2e6)}
+    assert ideal[1e6] == pytest.approx(20 * math.log10(q), abs=1e-9)
+    assert measure.section_error_db(ideal, 1e6, q) == pytest.approx(0, abs=1e-12)
+
+    # a section with twice the Q peaks 6 dB higher at f0
+    assert measure.section_error_db(ideal, 1e6, 2 * q) == pytest.approx(
+        20 * math.log10(2), abs=1e-9)
+
+    # the worst point is taken whichever way round the errors lie
+    measured = dict(ideal)
+    measured[2e5] += 0.3
+    measured[2e6] -= 0.7
+    assert measure.section_error_db(measured, 1e6, q) == pytest.approx(0.7)
+    measured[2e5] -= 1.2
+    assert measure.section_error_db(measured, 1e6, q) == pytest.approx(0.9)
+
+    # a flat response against the section: the 2 MHz point is 9.6 dB off
+    flat = {2e6: 0.0}
+    assert measure.section_error_db(flat, 1e6, q) == pytest.approx(
+        10 * math.log10(9 + (2 / q) ** 2), abs=1e-9)
+    for bad in ({}, None, {1e6: float("nan")}, {-1e6: 0.0}, {1e6: "x"}):
+        with pytest.raises(ValueError):
+            measure.section_error_db(bad, 1e6, q)
+    with pytest.raises(ValueError):
+        measure.section_error_db(ideal, 1e6, 0)
+
+
 # LOOP GAIN
 def two_pole_margin(gain, pole1, pole2):
     a, b = 1 / pole1 ** 2, 1 / pole2 ** 2

@@ -30,13 +30,29 @@ def law(k, msb_error=0.0, reversed_bits=False):
     return response
 
 
+def replay(attenuations):
+    """Flat at 10 kHz and the given attenuation in dB at 1 MHz, one entry a code."""
+    return trim.ReplayInstrument({code: [1.0, 10 ** (value / 20)]
+                                  for code, value in enumerate(attenuations)}, [1e4, 1e6])
+
+
+def half_step(instrument, code, target=-3.01):
+    own = trim.attenuation(instrument, code)
+    others = [trim.attenuation(instrument, other) for other in (code - 1, code + 1) if 0 <= other < 32]
+    across = [other for other in others if (other - target) * (own - target) <= 0]
+    return min(abs(other - own) / 2 for other in (across or others))
+
+
 # SEARCH
 @pytest.mark.parametrize("expected", [5, 10, 14, 20])
 def test_finds_the_code(expected):
-    result = trim.search(trim.ReplayInstrument(law(scale_for(34 + expected))))
+    instrument = trim.ReplayInstrument(law(scale_for(34 + expected)))
+    result = trim.search(instrument)
     assert result.code == expected
     assert not result.pinned
+    assert not result.out_of_range
     assert abs(result.error_db) < 0.01
+    assert result.half_step_db == pytest.approx(half_step(instrument, expected), rel=1e-9)
     assert result.attenuation_db == pytest.approx(-3.0103, abs=1e-3)
 
     # bisection plus neighbours, never a full sweep
@@ -60,7 +76,9 @@ def test_reversed_bit_order():
     # a DAC wired MSB-first is searched in its own order of rising current
     order = [reverse_bits(dac) for dac in range(32)]
     crossed = trim.ReplayInstrument(law(scale_for(34 + expected), reversed_bits=True))
-    assert trim.search(crossed, codes=order).code == reverse_bits(expected)
+    result = trim.search(crossed, codes=order)
+    assert result.code == reverse_bits(expected)
+    assert not result.out_of_range
 
 
 def test_non_monotonic_msb_step():
@@ -74,6 +92,7 @@ def test_non_monotonic_msb_step():
     assert result.code == 16
     assert abs(result.error_db) < abs(a15 + 3.01)
     assert not result.pinned
+    assert not result.out_of_range
 
 
 @pytest.mark.parametrize("k,code", [(scale_for(65) * 1.2, 31), (scale_for(34) / 1.2, 0)])
@@ -81,6 +100,8 @@ def test_pinned(k, code):
     result = trim.search(trim.ReplayInstrument(law(k)))
     assert result.code == code
     assert result.pinned
+    assert result.out_of_range
+    assert result.reason == f"pinned at code {code}"
     assert abs(result.error_db) > 0.5
 
 
@@ -88,6 +109,73 @@ def test_end_code_inside_range_is_not_pinned():
     result = trim.search(trim.ReplayInstrument(law(scale_for(65) / 1.005)))
     assert result.code == 31
     assert not result.pinned
+    assert not result.out_of_range
+
+
+# OUT OF RANGE
+@pytest.mark.parametrize("peak", [-3.43, -3.03])
+def test_inner_peak_below_target_is_out_of_range(tmp_path, peak):
+    # slow corner: the cutoff rises up to code 29, then falls for lack of headroom,
+    # and a peak within half a step of the target is still out of range
+    rising = [peak - 0.08 * (29 - code) for code in range(30)]
+    result = trim.search(replay(rising + [peak - 0.08, peak - 0.19]))
+    assert result.code == 29
+    assert result.error_db == pytest.approx(peak + 3.01)
+    assert not result.pinned
+    assert result.out_of_range
+    assert result.reason == "target not bracketed"
+
+    path = tmp_path / "trim.log"
+    trim.write_log(result, path)
+    assert path.read_text().splitlines()[-1].endswith("out of range (target not bracketed)")
+
+
+def test_fold_back_past_target_is_in_range():
+    # codes 29 and 30 straddle the target although code 31 falls below it again
+    rising = [-2.95 - 0.1 * (29 - code) for code in range(30)]
+    result = trim.search(replay(rising + [-3.05, -3.2]))
+    assert result.code == 30
+    assert not result.pinned
+    assert not result.out_of_range
+
+
+def test_gap_is_judged_by_its_own_step():
+    # 0.1 dB steps with a 1 dB gap between codes 15 and 16; the target lies in the gap,
+    # 0.06 dB past code 15, which is the nearest that the DAC can come
+    levels = [-3.07 - 0.1 * (15 - code) for code in range(16)]
+    levels += [levels[-1] + 1.0 + 0.1 * (code - 16) for code in range(16, 32)]
+    result = trim.search(replay(levels))
+    assert result.code == 15
+    assert result.error_db == pytest.approx(-0.06)
+    assert result.half_step_db == pytest.approx(0.5)
+    assert not result.out_of_range
+
+
+def test_unequal_neighbour_steps_near_the_middle():
+    # the step below code 14 is 5 % smaller than the step across the target, and code 14
+    # sits 0.49 of its own step from the target, so it is the right code
+    levels = [-3.108 - 0.19 * (14 - code) for code in range(15)]
+    levels += [-3.108 + 0.2 * (code - 14) for code in range(15, 32)]
+    result = trim.search(replay(levels))
+    assert result.code == 14
+    assert result.half_step_db == pytest.approx(0.1)
+    assert not result.out_of_range
+
+
+@pytest.mark.parametrize("miss,out", [(0.4, False), (0.6, True)])
+def test_best_code_away_from_the_crossing(miss, out):
+    # a DAC bump brings code 10 within miss steps of the target without crossing it, while
+    # the crossing between codes 20 and 21 lies farther off on both sides
+    levels = [-4.0 + 0.1 * code for code in range(32)]
+    levels[10] = -3.01 - 0.1 * miss
+    levels[9], levels[11] = levels[10] - 0.1, levels[10] - 0.1
+    levels[20], levels[21] = -3.01 - 0.2, -3.01 + 0.2
+    result = trim.search(replay(levels), codes=[10, 9, 11] + [c for c in range(32) if c not in (9, 10, 11)])
+    assert result.code == 10
+    assert result.half_step_db == pytest.approx(0.05)
+    assert result.out_of_range == out
+    if out:
+        assert result.reason == "best error 0.060 dB exceeds half a step of 0.050 dB"
 
 
 def test_log(tmp_path):
@@ -101,7 +189,7 @@ def test_log(tmp_path):
     text = path.read_text().splitlines()
     assert text[:-1] == lines
     assert text[-1].startswith("trim code 14 ")
-    assert "pinned no" in text[-1]
+    assert "pinned no  in range (error 0.000 dB within half a step of " in text[-1]
 
 
 def test_bad_codes_and_ratios():
