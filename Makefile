@@ -7,7 +7,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all setup test signoff ci check-gates clean
+.PHONY: all setup test signoff ci check-gates crossings clean
 
 all: tables plots check-gates
 
@@ -35,6 +35,10 @@ signoff:
 	done
 
 ci: all test signoff
+
+# CROSSINGS, outside CI: the shortest bench of each block beyond the sign-off corners
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

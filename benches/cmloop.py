@@ -5,30 +5,42 @@ from bukaf import bench, measure
 SWEEP = "dec 20 10 1g"
 CODES = (0, 31)
 
-# Each loop is opened between its driver and its loads, in copies of the level files.
+# Each loop is opened between its driver and its loads, in copies of the level files: the gmb
+# lock at vbp, the master at vngm, and the slave of each node of both biquads at its load gate.
+SLAVE_PORTS = " ng1 ng1_drv ng2 ng2_drv"
+
+
+def biquad_edits(name):
+    header = f".subckt {name} inp inm outp outm vbp vngm vcm vdd vss"
+    return [(header, header + SLAVE_PORTS),
+            ("xcm1 n1p n1m ng1 ", "xcm1 n1p n1m ng1_drv "),
+            ("xcm2 outp outm ng2 ", "xcm2 outp outm ng2_drv ")]
+
+
+def probe(name, node):
+    return (f"vp{name} {node} {node}_drv dc 0 ac 0\n"
+            f"ip{name} 0 {node} dc 0 ac 0")
+
+
+SLAVES = {f"{section}_node{node}": f"{section}_ng{node}" for section in ("lq", "hq") for node in (1, 2)}
 EDITS = {
     "bukaf_core": [
-        ("xcmfb vcm vrcm vrcm ", "xcmfb vcm vrcm_drv vrcm "),
-        ("vcm vbp vbp vcf", "vcm vbp_drv vbp vcf"),
-        ("xhq midp midm outp outm vbp vrcm vcf vdd vss biquad_hq",
-         "xhq midp midm outp outm vbp vrcm vcf vdd vss ng2 ng2_drv biquad_hq"),
+        ("vcm vbp vbp vbt", "vcm vbp_drv vbp vbt"),
+        ("xcmfb vcm vngm vngm ", "xcmfb vcm vngm_drv vngm "),
+        ("xlq inp inm midp midm vbp vngm vcm vdd vss biquad_lq",
+         "xlq inp inm midp midm vbp vngm vcm vdd vss lq_ng1 lq_ng1_drv lq_ng2 lq_ng2_drv biquad_lq"),
+        ("xhq midp midm outp outm vbp vngm vcm vdd vss biquad_hq",
+         "xhq midp midm outp outm vbp vngm vcm vdd vss hq_ng1 hq_ng1_drv hq_ng2 hq_ng2_drv biquad_hq"),
         (".ends bukaf_core",
-         "vpm vrcm vrcm_drv dc 0 ac 0\nipm 0 vrcm dc 0 ac 0\n"
-         "vpb vbp vbp_drv dc 0 ac 0\nipb 0 vbp dc 0 ac 0\n"
-         "vps ng2 ng2_drv dc 0 ac 0\nips 0 ng2 dc 0 ac 0\n.ends bukaf_core"),
+         "\n".join([probe("lock", "vbp"), probe("master", "vngm")] +
+                   [probe(name, node) for name, node in SLAVES.items()]) + "\n.ends bukaf_core"),
     ],
-    "biquad_hq": [
-        (".subckt biquad_hq inp inm outp outm vbp vrcm vcf vdd vss",
-         ".subckt biquad_hq inp inm outp outm vbp vrcm vcf vdd vss ng2 ng2_drv"),
-        ("xcm2 outp outm ng2 ", "xcm2 outp outm ng2_drv "),
-    ],
+    "biquad_lq": biquad_edits("biquad_lq"),
+    "biquad_hq": biquad_edits("biquad_hq"),
 }
 
-LOOPS = {
-    "master": ("v.xdut.vpm", "i.xdut.ipm", "xdut.vrcm_drv", "xdut.vrcm"),
-    "vbp": ("v.xdut.vpb", "i.xdut.ipb", "xdut.vbp_drv", "xdut.vbp"),
-    "slave": ("v.xdut.vps", "i.xdut.ips", "xdut.ng2_drv", "xdut.ng2"),
-}
+LOOPS = {name: (f"v.xdut.vp{name}", f"i.xdut.ip{name}", f"xdut.{node}_drv", f"xdut.{node}")
+         for name, node in [("lock", "vbp"), ("master", "vngm")] + list(SLAVES.items())}
 
 
 def run(corner):
@@ -37,9 +49,7 @@ def run(corner):
     result = bench.trim(session, corner)
     bench.mission_mode(session, corner, result.code)
 
-    # LOOP GAINS at both ends of the code range; a railed loop leaves nodes with no small-signal
-    # path at slow_cold, so every node gets 1 TOhm to ground
-    session.command("option rshunt=1e12")
+    # LOOP GAINS at both ends of the code range
     margins = {}
     unmeasured = []
     for code in CODES:

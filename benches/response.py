@@ -46,7 +46,9 @@ def run(corner):
     bench.report("atten_4mhz_db", measure.attenuation_db(freqs, response, 4e6))
     bench.report("cm_error_mv", cm_error * 1e3)
     bench.report("load_step_shift_pct", abs(stepped / cutoff - 1) * 100)
-    bench.report("trim_pass", 1 if error_pct <= CUTOFF_LIMIT_PCT and cm_error <= CM_LIMIT else 0)
+    # a sample whose trim is out of range is rejected at test, whatever its cutoff
+    passed = error_pct <= CUTOFF_LIMIT_PCT and cm_error <= CM_LIMIT and not result.out_of_range
+    bench.report("trim_pass", 1 if passed else 0)
 
 
 if __name__ == "__main__":

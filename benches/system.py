@@ -85,7 +85,7 @@ def run(corner):
     # trimmed code; test_en, the MSB, is 0 for mission mode in both.
     words = (31 - code, code)
     sources, loads, samples = register_sources(words, corner.vdd)
-    lines = bench.deck(corner, "system", levels=bench.LEVELS + ("bukaf",), top=None, pins=False,
+    lines = bench.deck(corner, "system", levels=bench.block_files(corner, ("bukaf",)), top=None, pins=False,
                        supply_ramp=(RAMP, corner.vdd),
                        extra=[f".include {os.path.expandvars(STDCELLS)}",
                               f".include {bench.ROOT / 'circuits' / 'trim_reg.spice'}"])

@@ -13,8 +13,10 @@ from bukaf.ngspice import NgspiceError, Session
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Levels above the leaf cells; the sign-off netlist holds the leaves.
-LEVELS = ("biquad_lq", "biquad_hq", "bias_dac", "cmfb_master", "bukaf_core")
+# Every analog block of the macro. The sign-off netlist holds the blocks that its
+# configuration lists as cells (schematic or extracted); the rest come from circuits/.
+BLOCKS = ("gm_cell", "cm_slave", "error_amp", "vcm_ref", "test_buffer",
+          "biquad_lq", "biquad_hq", "bias_dac", "cmfb_master", "bukaf_core")
 
 TRIM_VDD = 0.6
 TRIM_TEMP = 27.0
@@ -63,7 +65,23 @@ def report(name, value):
 
 
 # DECK
-def deck(corner, title, levels=LEVELS, top="bukaf_core", extra=(), tone=None, supply_ramp=None,
+def defined_subcircuits(path):
+    names = set()
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+    return names
+
+
+def block_files(corner, extra=()):
+    """Files of the blocks that the sign-off netlist does not define."""
+    defined = defined_subcircuits(corner.netlist)
+    return [ROOT / "circuits" / (block + ".spice")
+            for block in BLOCKS + tuple(extra) if block not in defined]
+
+
+def deck(corner, title, levels=None, top="bukaf_core", extra=(), tone=None, supply_ramp=None,
          pins=True):
     """Lines of a deck: models, cells, the macro with its pins driven, loads and the input.
 
@@ -73,8 +91,9 @@ def deck(corner, title, levels=LEVELS, top="bukaf_core", extra=(), tone=None, su
     lines = [f"* BUKAF {title} testbench",
              f".include {corner.header}",
              f".include {corner.netlist}"]
-    lines += [f".include {ROOT / 'circuits' / (level + '.spice') if isinstance(level, str) else level}"
-              for level in levels]
+    if levels is None:
+        levels = block_files(corner)
+    lines += [f".include {level}" for level in levels]
     lines += [
         "",
         "* SUPPLIES",
@@ -161,6 +180,7 @@ def trim(session, corner):
     report("trim_code", result.code)
     report("trim_error_db", result.error_db)
     report("trim_pinned", 1 if result.pinned else 0)
+    report("trim_out_of_range", 1 if result.out_of_range else 0)
     return result
 
 
@@ -179,8 +199,12 @@ def probed_levels(corner, edits):
 
     edits maps a level name to (old, new) text pairs; each old text must occur exactly once."""
     paths = []
-    for level in LEVELS:
-        source = ROOT / "circuits" / (level + ".spice")
+    sources = block_files(corner)
+    missing = set(edits) - {source.stem for source in sources}
+    if missing:
+        raise RuntimeError(f"probe edits name blocks that the netlist holds: {sorted(missing)}")
+    for source in sources:
+        level = source.stem
         if level not in edits:
             paths.append(source)
             continue

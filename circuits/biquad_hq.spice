@@ -1,35 +1,213 @@
 * BUKAF high-Q Gm-C biquad, Q 1.307, f0 1 MHz, gain 1
 * Node 1 (C1) holds the input, damping and loop cells, node 2 (C2) the integrator cell.
 
-.subckt biquad_hq inp inm outp outm vbp vrcm vcf vdd vss
+.subckt biquad_hq inp inm outp outm vbp vngm vcm vdd vss
 
 * TRANSCONDUCTORS
-* the input cell is 13 % wider, which makes up the gain lost in the cells' output conductance
-* and the Rcm devices
-xgin inp inm n1p n1m ng1 vbp vdd vss gm_cell wf=5.65u
-xgdamp n1m n1p n1p n1m ng1 vbp vdd vss gm_cell
+xgin inp inm n1p n1m ng1 vbp vdd vss gm_cell wf=5.36u  ; 7 % wider, for the gain lost in output conductance
+xgdamp n1m n1p n1p n1m ng1 vbp vdd vss gm_cell wf=3.53u  ; 71 % of a cell, since the output conductance of the cells also damps
 xgloop outm outp n1p n1m ng1 vbp vdd vss gm_cell
 xgint n1p n1m outp outm ng2 vbp vdd vss gm_cell
 
 * COMMON-MODE LOOPS
-* node 1 carries six load gates, node 2 two
-xcm1 n1p n1m ng1 vrcm vcf vdd vss cm_slave wcb=15u
-xcm2 outp outm ng2 vrcm vcf vdd vss cm_slave wcb=9u
+xcm1 n1p n1m ng1 vngm vcm vbp vdd vss cm_slave wcb=34u  ; six load gates, 1.7 pF, against 3.5 pF of bridges
+xcm2 outp outm ng2 vngm vcm vbp vdd vss cm_slave wcb=28u  ; two load gates, 0.6 pF; the larger ratio is for the phase margin of this loop
 
 * CAPACITORS
-* C1/C2 = Q squared; each value is the target less the cell, bridge and wire capacitance
-xc1p n1p vss cap_cmim w=71u l=71u
-xc1m n1m vss cap_cmim w=71u l=71u
-xc2p outp vss cap_cmim w=35u l=35u
-xc2m outm vss cap_cmim w=35u l=35u
+* each is the total less the cell, bridge and wire capacitance, drawn as arrays of one
+* 6.605 um unit (66.5 fF with its edge), so C1/C2 is the ratio of counts 63/32
+* C1 was one 52.8 um square (4190 fF), now 4189 fF; C2 one 37.6 um square (2127 fF), now 2128 fF
+xc1p1 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p2 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p3 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p4 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p5 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p6 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p7 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p8 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p9 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p10 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p11 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p12 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p13 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p14 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p15 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p16 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p17 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p18 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p19 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p20 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p21 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p22 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p23 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p24 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p25 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p26 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p27 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p28 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p29 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p30 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p31 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p32 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p33 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p34 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p35 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p36 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p37 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p38 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p39 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p40 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p41 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p42 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p43 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p44 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p45 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p46 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p47 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p48 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p49 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p50 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p51 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p52 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p53 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p54 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p55 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p56 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p57 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p58 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p59 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p60 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p61 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p62 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p63 n1p vss cap_cmim w=6.605u l=6.605u
 
-* WIRE LOADS
-* estimate, 20 fF on each signal node and 5 fF on each gate node
-xwn1p n1p vss cparasitic c=20f
-xwn1m n1m vss cparasitic c=20f
-xwop outp vss cparasitic c=20f
-xwom outm vss cparasitic c=20f
-xwg1 ng1 vss cparasitic c=5f
-xwg2 ng2 vss cparasitic c=5f
+xc1m1 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m2 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m3 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m4 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m5 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m6 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m7 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m8 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m9 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m10 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m11 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m12 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m13 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m14 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m15 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m16 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m17 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m18 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m19 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m20 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m21 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m22 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m23 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m24 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m25 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m26 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m27 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m28 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m29 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m30 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m31 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m32 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m33 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m34 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m35 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m36 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m37 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m38 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m39 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m40 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m41 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m42 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m43 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m44 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m45 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m46 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m47 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m48 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m49 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m50 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m51 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m52 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m53 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m54 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m55 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m56 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m57 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m58 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m59 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m60 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m61 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m62 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m63 n1m vss cap_cmim w=6.605u l=6.605u
 
+xc2p1 outp vss cap_cmim w=6.605u l=6.605u
+xc2p2 outp vss cap_cmim w=6.605u l=6.605u
+xc2p3 outp vss cap_cmim w=6.605u l=6.605u
+xc2p4 outp vss cap_cmim w=6.605u l=6.605u
+xc2p5 outp vss cap_cmim w=6.605u l=6.605u
+xc2p6 outp vss cap_cmim w=6.605u l=6.605u
+xc2p7 outp vss cap_cmim w=6.605u l=6.605u
+xc2p8 outp vss cap_cmim w=6.605u l=6.605u
+xc2p9 outp vss cap_cmim w=6.605u l=6.605u
+xc2p10 outp vss cap_cmim w=6.605u l=6.605u
+xc2p11 outp vss cap_cmim w=6.605u l=6.605u
+xc2p12 outp vss cap_cmim w=6.605u l=6.605u
+xc2p13 outp vss cap_cmim w=6.605u l=6.605u
+xc2p14 outp vss cap_cmim w=6.605u l=6.605u
+xc2p15 outp vss cap_cmim w=6.605u l=6.605u
+xc2p16 outp vss cap_cmim w=6.605u l=6.605u
+xc2p17 outp vss cap_cmim w=6.605u l=6.605u
+xc2p18 outp vss cap_cmim w=6.605u l=6.605u
+xc2p19 outp vss cap_cmim w=6.605u l=6.605u
+xc2p20 outp vss cap_cmim w=6.605u l=6.605u
+xc2p21 outp vss cap_cmim w=6.605u l=6.605u
+xc2p22 outp vss cap_cmim w=6.605u l=6.605u
+xc2p23 outp vss cap_cmim w=6.605u l=6.605u
+xc2p24 outp vss cap_cmim w=6.605u l=6.605u
+xc2p25 outp vss cap_cmim w=6.605u l=6.605u
+xc2p26 outp vss cap_cmim w=6.605u l=6.605u
+xc2p27 outp vss cap_cmim w=6.605u l=6.605u
+xc2p28 outp vss cap_cmim w=6.605u l=6.605u
+xc2p29 outp vss cap_cmim w=6.605u l=6.605u
+xc2p30 outp vss cap_cmim w=6.605u l=6.605u
+xc2p31 outp vss cap_cmim w=6.605u l=6.605u
+xc2p32 outp vss cap_cmim w=6.605u l=6.605u
+
+xc2m1 outm vss cap_cmim w=6.605u l=6.605u
+xc2m2 outm vss cap_cmim w=6.605u l=6.605u
+xc2m3 outm vss cap_cmim w=6.605u l=6.605u
+xc2m4 outm vss cap_cmim w=6.605u l=6.605u
+xc2m5 outm vss cap_cmim w=6.605u l=6.605u
+xc2m6 outm vss cap_cmim w=6.605u l=6.605u
+xc2m7 outm vss cap_cmim w=6.605u l=6.605u
+xc2m8 outm vss cap_cmim w=6.605u l=6.605u
+xc2m9 outm vss cap_cmim w=6.605u l=6.605u
+xc2m10 outm vss cap_cmim w=6.605u l=6.605u
+xc2m11 outm vss cap_cmim w=6.605u l=6.605u
+xc2m12 outm vss cap_cmim w=6.605u l=6.605u
+xc2m13 outm vss cap_cmim w=6.605u l=6.605u
+xc2m14 outm vss cap_cmim w=6.605u l=6.605u
+xc2m15 outm vss cap_cmim w=6.605u l=6.605u
+xc2m16 outm vss cap_cmim w=6.605u l=6.605u
+xc2m17 outm vss cap_cmim w=6.605u l=6.605u
+xc2m18 outm vss cap_cmim w=6.605u l=6.605u
+xc2m19 outm vss cap_cmim w=6.605u l=6.605u
+xc2m20 outm vss cap_cmim w=6.605u l=6.605u
+xc2m21 outm vss cap_cmim w=6.605u l=6.605u
+xc2m22 outm vss cap_cmim w=6.605u l=6.605u
+xc2m23 outm vss cap_cmim w=6.605u l=6.605u
+xc2m24 outm vss cap_cmim w=6.605u l=6.605u
+xc2m25 outm vss cap_cmim w=6.605u l=6.605u
+xc2m26 outm vss cap_cmim w=6.605u l=6.605u
+xc2m27 outm vss cap_cmim w=6.605u l=6.605u
+xc2m28 outm vss cap_cmim w=6.605u l=6.605u
+xc2m29 outm vss cap_cmim w=6.605u l=6.605u
+xc2m30 outm vss cap_cmim w=6.605u l=6.605u
+xc2m31 outm vss cap_cmim w=6.605u l=6.605u
+xc2m32 outm vss cap_cmim w=6.605u l=6.605u
 .ends biquad_hq

@@ -4,13 +4,15 @@
 + tbi_p tbi_m tbo_p tbo_m vdd vdd_test vss
 
 * FILTER
-xlq inp inm midp midm vbp vrcm vcf vdd vss biquad_lq
-xhq midp midm outp outm vbp vrcm vcf vdd vss biquad_hq
+xlq inp inm midp midm vbp vngm vcm vdd vss biquad_lq
+xhq midp midm outp outm vbp vngm vcm vdd vss biquad_hq
 
 * BIAS AND COMMON MODE
+* vbp and vngm are each joined to their replica's gate here, so that a testbench can open
+* the gmb lock and the master loop at this level
 xref vcm vdd vss vcm_ref
-xdac iref code0 code1 code2 code3 code4 test_en vcm vbp vbp vcf vbt vbt_test vdd vdd_test vss bias_dac
-xcmfb vcm vrcm vrcm vbp vcf vbt vdd vss cmfb_master
+xdac iref code0 code1 code2 code3 code4 test_en vcm vbp vbp vbt vbt_test vdd vdd_test vss bias_dac
+xcmfb vcm vngm vngm vbp vbt vdd vss cmfb_master
 
 * TEST BUFFERS
 xtbi inp inm tbi_p tbi_m vbt_test vdd_test vss test_buffer

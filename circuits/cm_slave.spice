@@ -1,21 +1,35 @@
-* BUKAF local common-mode loop of one output pair
+* BUKAF local common-mode loop of one node pair
 
-.subckt cm_slave outp outm ng vrcm vcf vdd vss wcb=19u
+.subckt cm_slave outp outm ng vngm vcm vbp vdd vss wcb=30u
 
-* RCM PAIR
-* sub-threshold pseudo-resistors at about 1 nA each, near 26 MOhm, so the differential load
-* is 0.15 % of the cell's gm; vrcm comes from the master, whose replica carries the same device
-* at the same current, so the output common mode follows the master's
-xrcp ng vrcm outp vss sg13_lv_nmos w=2u l=2u
-xrcm ng vrcm outm vss sg13_lv_nmos w=2u l=2u
+* SENSE PAIR
+xmsp sense vbp vdd outp sg13_lv_pmos w=4u l=1u  ; 0.19 uA at the cells' vbp and tt, sized for settling from a rail
+xmsm sense vbp vdd outm sg13_lv_pmos w=4u l=1u
+
+* REFERENCE PAIR
+xmrp ng vbp vdd vcm sg13_lv_pmos w=4u l=1u
+xmrm ng vbp vdd vcm sg13_lv_pmos w=4u l=1u
+
+* MIRROR
+* a rising output common mode lowers the sense current, so the reference pair wins and ng rises
+xmnd sense sense vss vss sg13_lv_nmos w=2.6u l=8u  ; long for output resistance, VGS near ng
+xmno ng sense vss vss sg13_lv_nmos w=2.6u l=8u
+
+* PSEUDO-RESISTOR
+* anti-parallel diodes, each in its own well; near zero bias about 2 GOhm at tt and 50 MOhm at
+* fast_hot, so the sense pair sets ng at DC and vngm only centres it
+xmpa vngm vngm ng ng sg13_lv_pmos w=2u l=0.5u
+xmpb ng ng vngm vngm sg13_lv_pmos w=2u l=0.5u
 
 * BRIDGE CAPACITORS
-* at least twice the load gate capacitance on ng, for the phase margin of the local loop
+* each about the whole load gate capacitance on ng, so the loads act as common-mode diodes at
+* high frequency and the local loop keeps its phase margin
 xcbp ng outp cap_cmim w={wcb} l={wcb}
 xcbm ng outm cap_cmim w={wcb} l={wcb}
 
-* ICMFB SOURCE
-* two master units, one for each Rcm
-xmcf ng vcf vdd vdd sg13_lv_pmos w=2u l=4u
+* N-WELL CAPACITANCE
+xcwp outp vss cparasitic c=8f
+xcwm outm vss cparasitic c=8f
+xcwr vcm vss cparasitic c=15f
 
 .ends cm_slave

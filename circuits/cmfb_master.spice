@@ -1,40 +1,32 @@
 * BUKAF master common-mode loop
-* A common-mode half circuit of gm_cell at 1/8 scale, with the slaves' own Rcm device and
-* icmfb unit, is held at vcm by error_amp through vrcm. Every cm_slave takes vrcm and vcf.
-* The replica's Rcm gate is a port of its own (vrcm_rep), joined to vrcm one level up, so that
-* a testbench can open the loop there.
+* The replica's load gate is a port of its own (vngm_rep), joined to vngm one level up, so that a
+* testbench can open the loop there.
 
-.subckt cmfb_master vcm vrcm vrcm_rep vbp vcf vbt vdd vss
+.subckt cmfb_master vcm vngm vngm_rep vbp vbt vdd vss
 
 * REPLICA HALF CELL
-* one input finger of 5u with its dummy, as in gm_cell at 8 fingers
-xmi om vbp vdd vcm sg13_lv_pmos w=5u l=1u ng=1
-xmd om vdd vdd vcm sg13_lv_pmos w=5u l=1u ng=1
-xml om ngm sm vss sg13_lv_nmos w=0.5u l=2u
-xrs sm vss vss rppd w=0.5u l=248u
-
-* RCM REPLICA
-* equal to one device of cm_slave, fed by one icmfb unit (half of a slave's source)
-xrc ngm vrcm_rep om vss sg13_lv_nmos w=2u l=2u
-xmcf ngm vcf vdd vdd sg13_lv_pmos w=1u l=4u
-xcb ngm om cap_cmim w=5u l=5u
+* gm_cell at 1/8 scale (2 fingers of 4.69u against 15 of 5u), 0.65 uA
+xmi om vbp vdd vcm sg13_lv_pmos w=9.375u l=0.5u ng=2
+xmd om vdd vdd vcm sg13_lv_pmos w=9.375u l=0.5u ng=2
+xml om vngm_rep sm vss sg13_lv_nmos w=6.1u l=2u ng=2
+xrs sm vss vss rppd w=0.5u l=187u
 
 * ERROR AMPLIFIER
-* a rising replica output lowers vrcm, which raises the Rcm drop
-xea vcm om vrcm vbt vdd vss error_amp
+* a rising replica output raises vngm, so the loads sink more
+xea om vcm vngm vbt vdd vss error_amp
 
 * COMPENSATION
-* dominant pole on vrcm, about 1.5 pF
-xcc vrcm vss cap_cmim w=32u l=32u
+* Miller capacitor across the replica load, so the crossing stays near gm/Cm of the error amplifier
+* whatever the replica's gain; the series resistor is about 1/gm of the replica load, which takes
+* the right-half-plane zero out
+xcm vngm_rep mz cap_cmim w=32u l=32u
+xrz mz om vss rppd w=0.5u l=385u
 
 * N-WELL CAPACITANCE
-* estimate for the replica's shared well, on vcm
-xcwi vcm vss cparasitic c=10f
+xcwi vcm vss cparasitic c=18f
 
 * WIRE LOADS
-* estimate
 xwom om vss cparasitic c=5f
-xwng ngm vss cparasitic c=3f
-xwrc vrcm vss cparasitic c=30f
+xwng vngm vss cparasitic c=20f
 
 .ends cmfb_master

@@ -1,37 +1,29 @@
 * BUKAF bulk-driven pseudo-differential transconductor
-* The load gate node ng is shared by every cell that drives the same output pair, so one
-* cm_slave sets the common mode of that pair. A cell of other strength takes another finger
-* count or finger width; every device scales with the total width.
+* The cell has no common-mode control of its own. Every cell on a node pair shares ng, which the
+* pair's cm_slave drives. Every device scales with the input width (fingers x wf).
 
-.subckt gm_cell inp inm outp outm ng vbp vdd vss fingers=8 wf=5u
+.subckt gm_cell inp inm outp outm ng vbp vdd vss fingers=15 wf=5u
 
 * INPUT PAIR
-* 5.5 uA a side at 8 fingers: gmb 27 uS (gmb/ID 5.0 at 0.3 V forward bias)
-* L 1u keeps the well-side capacitance near 0.25 pF; fingers of 5u, since one wide finger
-* leaves the model's valid range
-xmip outm vbp vdd inp sg13_lv_pmos w={wf*fingers} l=1u ng={fingers}
-xmim outp vbp vdd inm sg13_lv_pmos w={wf*fingers} l=1u ng={fingers}
+xmip outm vbp vdd inp sg13_lv_pmos w={wf*fingers} l=0.5u ng={fingers}  ; 0.07 uA/um: 5.2 uA and gmb 33 uS at 15 x 5u
+xmim outp vbp vdd inm sg13_lv_pmos w={wf*fingers} l=0.5u ng={fingers}
 
 * DUMMIES
-* equal to the inputs so their drain-well capacitance cancels that of the opposite input
-xmdp outp vdd vdd inp sg13_lv_pmos w={wf*fingers} l=1u ng={fingers}
-xmdm outm vdd vdd inm sg13_lv_pmos w={wf*fingers} l=1u ng={fingers}
+* equal to the inputs, so their drain-well charge cancels that of the opposite input
+xmdp outp vdd vdd inp sg13_lv_pmos w={wf*fingers} l=0.5u ng={fingers}
+xmdm outm vdd vdd inm sg13_lv_pmos w={wf*fingers} l=0.5u ng={fingers}
 
 * LOADS
-* 0.5u a finger of the input (4u/2u at 8) puts the current at the strong end of weak
-* inversion, VGS 0.29 V at ff 70 C, so ng stays above the output common mode at every corner
-xmlp outp ng slp vss sg13_lv_nmos w={0.1*wf*fingers} l=2u
-xmlm outm ng slm vss sg13_lv_nmos w={0.1*wf*fingers} l=2u
+xmlp outp ng slp vss sg13_lv_nmos w={0.65*wf*fingers} l=2u ng={fingers}  ; inversion coefficient 0.27 at tt, ng 0.39 V at slow_cold and 1.35 x current
+xmlm outm ng slm vss sg13_lv_nmos w={0.65*wf*fingers} l=2u ng={fingers}
 
 * DEGENERATION
-* about 16 kOhm at 8 fingers, 90 mV at 5.5 uA, so gm Rs is near 3 and the load noise falls
-xrsp slp vss vss rppd w=0.5u l={31u*40u/(wf*fingers)}
-xrsm slm vss vss rppd w=0.5u l={31u*40u/(wf*fingers)}
+xrsp slp vss vss rppd w=0.5u l={23.4u*75u/(wf*fingers)}  ; 12 kOhm at 75 um, 62 mV at tt
+xrsm slm vss vss rppd w=0.5u l={23.4u*75u/(wf*fingers)}
 
 * N-WELL CAPACITANCE
-* estimate for the shared well of one input and the opposite dummy (6u x 28u at 8 fingers),
-* 0.07 fF/um2 and 0.47 fF/um
-xcwp inp vss cparasitic c={50f*wf*fingers/40u}
-xcwm inm vss cparasitic c={50f*wf*fingers/40u}
+* not in the model; one input and the opposite dummy share a well, about 1.9 fF per um of input
+xcwp inp vss cparasitic c={1.9e-9*wf*fingers}
+xcwm inm vss cparasitic c={1.9e-9*wf*fingers}
 
 .ends gm_cell
