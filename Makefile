@@ -1,6 +1,7 @@
 # BUKAF build, tests and sign-off
 include mk/tables.mk
 include mk/logic.mk
+include mk/layout.mk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
@@ -9,13 +10,13 @@ SHELL := /bin/bash
 
 .PHONY: all setup test signoff ci check-gates crossings clean
 
-all: tables plots check-gates
+all: tables plots check-gates gds
 
 # APT AND PIP PACKAGES
 setup:
 	apt-get update -qq
 	apt-get install -y -qq make rsync
-	$(PYTHON) -m pip install -q pytest matplotlib numpy
+	$(PYTHON) -m pip install -q pytest matplotlib numpy gdstk klayout
 
 # GATE NETLIST, rebuilt from the RTL and compared with the committed one
 check-gates: build/rtl/trim_reg.spice
@@ -34,7 +35,7 @@ signoff:
 	  cat signoff/pending; \
 	done
 
-ci: all test signoff
+ci: all test layout-rules signoff
 
 # CROSSINGS, outside CI: the shortest bench of each block beyond the sign-off corners
 crossings: all

@@ -42,6 +42,24 @@ def _is_error(line):
     return any(marker in line.lower() for marker in ERROR_MARKERS)
 
 
+def failed_lines(output):
+    """Indices of the lines that show a failed command or analysis.
+
+    A singular matrix in the first Newton attempt of an operating point is recovered by gmin
+    or source stepping, which ngspice reports as completed; only one that no completed
+    stepping follows counts as a failure."""
+    bad = []
+    for index, line in enumerate(output):
+        if not _is_error(line):
+            continue
+        if "singular matrix" in line.lower() and not _is_error(line.replace("singular matrix", "")):
+            later = output[index + 1:]
+            if any("stepping completed" in following.lower() for following in later):
+                continue
+        bad.append(index)
+    return bad
+
+
 def _string_list(pointer):
     names = []
     index = 0
@@ -120,7 +138,7 @@ class Session:
 
     def _check(self, what, code, start):
         output = self.lines[start:]
-        bad = [index for index, line in enumerate(output) if _is_error(line)]
+        bad = failed_lines(output)
         if code != 0 or bad or self.exited:
             # ngspice puts the offending line and the cause after the first error line
             reason = "; ".join(output[bad[0]:bad[0] + 4]) if bad else f"return code {code}"

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from bukaf import ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
 CASE_SCRIPT = ROOT / "tests" / "cases" / "ngspice_case.py"
 BOLTZMANN = 1.380649e-23
@@ -62,6 +64,27 @@ def test_errors_raise(tmp_path):
     assert "one ngspice Session" in result["second_session"]
     assert "TSTART" in result["bad_analysis"]
     assert result["still_works"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_recovered_singular_matrix_is_no_failure():
+    recovered = ["Doing analysis at TEMP = 0.000000 and TNOM = 27.000000",
+                 "Warning: singular matrix:  check node n.x1.nr1#i2",
+                 "Note: Starting dynamic gmin stepping",
+                 "Note: Dynamic gmin stepping completed",
+                 "No. of Data Rows : 121"]
+    assert ngspice.failed_lines(recovered) == []
+
+    # the same warning with every stepping failed, or with nothing after it, is a failure
+    failed = recovered[:3] + ["Warning: Dynamic gmin stepping failed",
+                              "Note: Starting true gmin stepping",
+                              "Warning: True gmin stepping failed",
+                              "doAnalyses: iteration limit reached"]
+    assert ngspice.failed_lines(failed) == [1, 6]
+    assert ngspice.failed_lines(recovered[:2]) == [1]
+
+    # a completed stepping does not excuse other errors
+    assert ngspice.failed_lines(["Error: no such vector v(x)"] + recovered) == [0]
+    assert ngspice.failed_lines(["Warning: singular matrix, timestep too small"] + recovered[2:4]) == [0]
 
 
 @pytest.mark.parametrize("case,cause", [("syntax_error", "foo"),

@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what went wrong, why, and what was changed. Figures are from scratch runs of the schematic at tt, 0.6 V and 27 C unless stated.
+Each note gives what went wrong, why, and what was changed. Figures are from scratch runs of the schematic at tt, 0.6 V and 27 C unless stated. The notes up to "Load gates reach the rail at slow_cold" belong to the first cut; the rest came up while the second revision (gmb lock, active slaves, inputs at L = 0.5 um) was designed, in block decks of our own with the bias or the filter cells stood in by bench sources.
 
 ## Wide single-finger PMOS leaves the model's range
 
@@ -53,3 +53,63 @@ The load-gate nodes are charged only by icmfb (then about 2 nA for each node) an
 ## Load gates reach the rail at slow_cold
 
 The degenerated loads need their gate at about 0.54 V at slow_cold and code 29 (VGS near 0.41 V plus 0.12 V across Rs), so the icmfb sources, which sit between vdd = 0.55 V and the load-gate node, lose their headroom. At code 31 the master and slave loops have no gain left, the cmloop bench finds no unity-gain crossing, and some mismatch samples lose their common mode. With the load gate also required above the output common mode at fast_hot, the window for the gate voltage is about 0.1 V wide against a spread of about 0.19 V over process, temperature and code. This is open. Ways out are less degeneration at the cost of noise, a load whose VGS tracks the PMOS side, or a different level shift.
+
+## Slave mirror offset
+
+In the first active slave the NMOS mirror was 2u/2u, whose output conductance (0.17 uS at 0.2 uA) and a diode 60 mV below ng gave a 6 % mirror error. Every node pair sat 10 mV high and the cells lost 6 % of their current. The mirror is now 2.6u/8u with its diode VGS near ng, which leaves 1.5 mV at tt and 5.6 mV at worst.
+
+## Gain and Q lost to output conductance
+
+With four equal cells at L = 0.5 um the sections reached only Q = 0.46 and 1.03, and each lost 0.45 dB of gain, because the cells' output conductance damps node 1 and takes gain. The damping cells are now 80 % (low-Q section) and 71 % (high-Q section) of a cell and the input cells are 7 % wider.
+
+## Bridges use up the low-Q section's C1
+
+Bridges of twice the load-gate capacitance come to 3.5 pF on node 1 of the low-Q section, since the new loads (0.65 of the input width at L = 2 um) carry far more gate area than the first cut's. Node 1 is then almost all bridge and cell capacitance, with only a 6u x 6u cap_cmim left. There is no room there if the loads grow.
+
+## Master loop margin with a shunt capacitor
+
+A shunt RC on vngm gave the master 42 degrees at tt and 18 degrees at fast_hot and 1.35 times the current, because the error amplifier's output and the replica output (near 1 MHz) are both high-impedance poles. The master now has a Miller capacitor across the replica load with a series rppd that takes the right-half-plane zero out (80 to 88 degrees in the block decks).
+
+## Slow common-mode tail from a rail start
+
+With 0.3 uA a slave the common mode took up to 23 us to settle after a rail start at slow_cold and 0.71 of the nominal current, since each slave must recharge its bridges through the whole swing on its sense current. Each slave now runs at 0.76 uA.
+
+## Margin of the low-Q section's node 2 slave
+
+With bridges equal to the gate capacitance the low-Q node 2 slave had 54 degrees at fast_hot and 1.35 times the current. Its bridges went to 1.18 pF (3.9 times the gates on ng2).
+
+## Pseudo-resistor does not help start-up
+
+The anti-parallel PMOS diodes from vngm to ng pass only about 3 nA at 0.2 V (tt), so they do not pull a load gate in after a start at a rail, as we first assumed. The sense pair sets ng at DC, and the pseudo-resistor only centres ng on vngm.
+
+## Well centring by an amplifier
+
+The first dV network centred the replica wells on vcm with an error_amp loop, whose offset (-2 to -16 mV at a gain of 9) moved the wells off vcm. The cells' gmb moves about 6 % for 10 mV of centring error, so the lock drifted -5.9 to +4.0 % at tt. The middle of the dV resistor is now tied to vcm itself, and the top current comes from a PMOS copy whose reference drain a local loop holds at the lower well.
+
+## Drain offsets against short Early voltages
+
+An error_amp gain of 9 left 10 to 20 mV on the loops that hold the matched drains, and the NMOS mirrors' Early voltage is only 1.4 to 2 V at these currents, so the DAC over dV ratio drifted 0.6 % at slow_cold with L = 8 um mirrors. error_amp now has 10u/4u inputs and 2u/16u loads (gain 17 at tt) and the mirrors are at L = 16 um, which holds the ratio within 0.3 %.
+
+## Local loops of the lock drew too much
+
+On vbt, the local error amplifiers drew 0.38 uA a side instead of 0.25 uA, because their input wells sit about 60 mV below the vbt diode's well. They now have their own 0.14 uA bias (vbl) from a diode whose well is at the lower replica well.
+
+## Miller zero in the dV source loop
+
+The PMOS copy pair's small gm put the right-half-plane zero inside the band of the dV source loop: 2.5 degrees with 0.2 pF, and worse with more (9 degrees at 2.4 pF). A 545 kOhm rhigh in series with the 0.94 pF capacitor now gives 61 to 78 degrees.
+
+## Doublet of the inner loop in the lock
+
+While the loop that copies the second replica current crossed near 700 kHz, the lock's gain stepped up by about 1.8 near its own crossing, which gave several crossings and 30 to 47 degrees. The inner loop was slowed to 100 to 160 kHz, and the lock is compensated by 52 kOhm and 7.4 pF from vbp to vdd.
+
+## dV source out of range at slow_cold
+
+With its wells at vdd, the PMOS copy pair needed 0.45 V of VSG at ss, 0 C and 0.55 V, so its loop output fell to 0.10 V, where error_amp has no gain, and its drain sat 34 mV off. The pair's wells moved to vcm.
+
+## Lock start-up is slew-limited
+
+The bulk-driven error_amp delivers at most about 3.6 times its bias, about 30 mV/us on the 11 pF at vbp, so vbp settles 5 to 9 us after a supply ramp and up to 17.5 us from a start with vbp at vdd (block decks, slow_cold). The macro's common mode still settles within 14.2 us of the ramp at slow_cold (startup bench, schematic), inside the 20 us row but outside the 10 us budget. This is open; a slew assist that acts only on large errors would be the fix.
+
+## An inner best code passed as trimmed
+
+At slow_cold the first cut's search took code 29 with a 0.42 dB error and reported it as in range, because only a code pinned at 0 or 31 was flagged. The search now reports out of range whenever no two neighbouring measured codes straddle the target, or the best code misses by more than half its step across the target. A first rule that took the smaller of the two neighbouring steps would have rejected about 2 % of ordinary samples whose target falls near the middle of a step, so the step across the target is used.
