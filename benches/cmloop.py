@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 
 from bukaf import bench, measure
@@ -39,12 +41,53 @@ EDITS = {
     "biquad_hq": biquad_edits("biquad_hq"),
 }
 
+def open_flat_slaves(text, cell):
+    """A drawn biquad's extracted netlist is flat, so each slave's drivers of ng1 and ng2 (its
+    mirror output and its reference pair) are moved to ngN_drv by their terminals."""
+    lines = text.splitlines()
+    inside = False
+    moved = {1: 0, 2: 0}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+            lines[index] = line + SLAVE_PORTS
+            continue
+        if words[:1] == [".ends"]:
+            inside = False
+        if not inside or not words or words[0][0].lower() not in "xm" or len(words) < 6:
+            continue
+        drain, gate, source, bulk, model = words[1:6]
+        if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            continue
+        for node in (1, 2):
+            load_gate = f"ng{node}"
+            if load_gate not in (drain, source):
+                continue
+            mirror = gate == f"xcm{node}_sense"
+            reference = gate == "vbp" and bulk == "vcm" and "vdd" in (drain, source)
+            if mirror or reference:
+                words[1:4:2] = [f"{load_gate}_drv" if term == load_gate else term
+                                for term in (drain, source)]
+                lines[index] = " ".join(words)
+                moved[node] += 1
+    if not all(moved.values()):
+        raise RuntimeError(f"no slave driver found on the load gates of {cell}: {moved}")
+    return "\n".join(lines) + "\n"
+
+
 LOOPS = {name: (f"v.xdut.vp{name}", f"i.xdut.ip{name}", f"xdut.{node}_drv", f"xdut.{node}")
          for name, node in [("lock", "vbp"), ("master", "vngm")] + list(SLAVES.items())}
 
 
 def run(corner):
-    levels = bench.probed_levels(corner, EDITS)
+    edits = dict(EDITS)
+    if "biquad_hq" in bench.defined_subcircuits(corner.netlist):
+        probed = corner.directory / "netlist_probe.spice"
+        probed.write_text(open_flat_slaves(corner.netlist.read_text(), "biquad_hq"))
+        corner = dataclasses.replace(corner, netlist=probed)
+        del edits["biquad_hq"]
+    levels = bench.probed_levels(corner, edits)
     session = bench.open_session(corner, bench.deck(corner, "cmloop", levels=levels))
     result = bench.trim(session, corner)
     bench.mission_mode(session, corner, result.code)

@@ -37,6 +37,7 @@ CAP_UNIT = 6.605  # 66.5 fF, 63 of them make C1 and 32 make C2
 CAP_PITCH = 8.005  # TopMetal1 plates of a unit stay 1.64 um apart
 
 top = None
+wells = []  # (net, x0, y0, x1, y1) of every n-well, for the well loads of the extracted netlist
 
 
 def snap(value):
@@ -121,6 +122,7 @@ def mos(row, kind, width, length, diffusions, gates, well=None):
     if kind == "p":
         rect(PSD, x0 - 0.18, y - 0.3, end + 0.18, bar + 0.4)
         rect(NWELL, row.x, y - 0.31, end + 0.31, y + width + 0.31)
+        wells.append((well, snap(row.x), snap(y - 0.31), snap(end + 0.31), snap(y + width + 0.31)))
         row.x = end + 0.31
     else:
         row.x = end
@@ -352,6 +354,7 @@ def draw():
     trunks = {net: (-2.0 - n * TRUNK_PITCH, []) for n, net in enumerate(names)}
 
     top = gdstk.Cell("biquad_hq")
+    wells.clear()
     y = 0.0
     for n, build in enumerate(builders()):
         row = Row(y, flip=n // 2 % 2 == 1)
@@ -375,6 +378,12 @@ def main():
     library.add(draw())
     target.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(target)
+
+    # n-well outlines with their nets, since Magic's extraction gives no well capacitance
+    with open(target.with_suffix(".wells.csv"), "w") as handle:
+        handle.write("net,x0,y0,x1,y1\n")
+        for net, *box in wells:
+            handle.write(",".join([net or ""] + [f"{value:.3f}" for value in box]) + "\n")
 
 
 if __name__ == "__main__":
