@@ -5,8 +5,9 @@ TEMPERATURES = (0.0, 27.0, 70.0)
 CODES = (0, 31)
 WINDOW = (0.12, 0.15)  # least distance of a load gate from vss and from vdd
 
-# net gmb of one cell: the input less the dummy that shares its well
-CELL = "@n.xdut.xhq.xgint.{device}.nsg13_lv_pmos[gmb]"
+# net gmb of one cell (the low-Q section's, since the drawn section is flat in its
+# extraction): the input less the dummy that shares its well
+CELL = "@n.xdut.xlq.xgint.{device}.nsg13_lv_pmos[gmb]"
 INPUT, DUMMY = "xmip", "xmdp"
 
 # DAC current into the replica's summing node, against the current that makes dV

@@ -10,9 +10,9 @@ def run(corner):
     result = bench.trim(session, corner)
     bench.mission_mode(session, corner, result.code)
 
-    # INPUT DEVICE BIAS of one transconductor, for the noise budget
+    # INPUT DEVICE BIAS of one transconductor of the schematic section, for the noise budget
     plot = session.run("op")
-    device = "@n.xdut.xhq.xgint.xmip.nsg13_lv_pmos"
+    device = "@n.xdut.xlq.xgint.xmip.nsg13_lv_pmos"
     gmb = abs(float(session.evaluate(f"{device}[gmb]", plot)[0]))
     current = abs(float(session.evaluate(f"{device}[ids]", plot)[0]))
     bench.report("input_gmb_us", gmb * 1e6)
