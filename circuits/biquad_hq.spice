@@ -16,7 +16,6 @@ xcm2 outp outm ng2 vngm vcm vbp vdd vss cm_slave wcb=28u  ; two load gates, 0.6 
 * CAPACITORS
 * each is the total less the cell, bridge and wire capacitance, drawn as arrays of one
 * 6.605 um unit (66.5 fF with its edge), so C1/C2 is the ratio of counts 63/32
-* C1 was one 52.8 um square (4190 fF), now 4189 fF; C2 one 37.6 um square (2127 fF), now 2128 fF
 xc1p1 n1p vss cap_cmim w=6.605u l=6.605u
 xc1p2 n1p vss cap_cmim w=6.605u l=6.605u
 xc1p3 n1p vss cap_cmim w=6.605u l=6.605u

@@ -113,3 +113,31 @@ The bulk-driven error_amp delivers at most about 3.6 times its bias, about 30 mV
 ## An inner best code passed as trimmed
 
 At slow_cold the first cut's search took code 29 with a 0.42 dB error and reported it as in range, because only a code pinned at 0 or 31 was flagged. The search now reports out of range whenever no two neighbouring measured codes straddle the target, or the best code misses by more than half its step across the target. A first rule that took the smaller of the two neighbouring steps would have rejected about 2 % of ordinary samples whose target falls near the middle of a step, so the step across the target is used.
+
+## Contacts past the end of a finger row
+
+The first drawn devices ended their Activ at a whole number of finger pitches plus 0.22 um, where the kit's PCell uses n (L + 0.38) + 0.3 um, so the last contact column stood outside the diffusion. LVS still matched and only the kit's DRC deck saw it (320 Cnt.g errors). The layout script now uses the PCell's formula.
+
+## Metal rules on the drawn core
+
+A lone via pad made the inp and inm trunks too small (M3.d), since each of those nets reaches only one row, so trunks now have a least length of 0.5 um. TopMetal1 straps snapped edge by edge came out 1.635 um wide (TM1.a), so the strap centre is snapped first. The notch between the capacitor unit plates and their strap bar was 1.35 um (TM1.b), so the bar sits 1.5 um above the array at a unit pitch of 8.005 um.
+
+## Load gates shorted in the layout script
+
+A lambda made in a loop kept the last ng, so ng1 and ng2 were joined and LVS found 10 NMOS where 12 were expected. The loop variable is now bound through a default argument.
+
+## Wiring load on the drawn signal nodes
+
+The first drawn core put 285 and 300 fF of wiring on n1p and n1m, against a 20 fF estimate, with 65 fF between the two halves. Most of it was Metal2 fringe to the substrate from tracks running to the trunk channel. A wider track pitch and an alternating track order brought it to 257 and 273 fF. The load gates carry 187 fF (ng1) and 120 fF (ng2) of wiring, against 5 fF estimated, which cost the high-Q node 1 slave about 17 degrees (90.6 degrees on the extraction at tt against 107.7 on the schematic).
+
+## No n-well capacitance in the extraction
+
+Magic's extraction rules for the kit define no n-well capacitance, and LVS takes the schematic's cparasitic well estimates for ideal capacitors. The schematic that LVS compares is therefore the circuits files less those estimates, and the netlist that sign-off simulates is Magic's extraction with a capacitor on every drawn well's net, from the kit's zero-bias NWell to substrate junction (0.070 fF/um2 and 0.471 fF/um). The drawn wells come to about 1.3 fF per um of input width, against the 1.9 fF of the schematic estimate.
+
+## A floating well also tripped a well rule
+
+The first version of the planted layout fault left a PMOS without its tap and also broke NW.c, because the script drew no well enclosure for an untapped device. The script now keeps 0.31 um of well around every PMOS, so the fault is caught by LVS alone, as the slip it stands for would be.
+
+## The kit's deck misses parts of two rules
+
+The own rule check follows the kit's deck for LU.b and the wide-metal spacing rules, but the deck flags an N+ area only when it misses every tie completely, and its shielded spacing check hides the gap between two wide lines and a notch of a wide shape. Our check flags the part of an N+ area beyond 20 um and measures unshielded, and its tests hold both cases.
