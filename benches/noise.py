@@ -25,6 +25,7 @@ def run(corner):
     freqs = np.real(session.vector("frequency", plot))
     density = np.real(session.vector("onoise_spectrum", plot))
     rms = measure.integrated_noise_rms(freqs, density, *BAND)
+    bench.write_curve(corner, "noise", {"frequency_hz": freqs, "density_v_per_rthz": density})
     bench.report("output_noise_uvrms", rms * 1e6)
 
 

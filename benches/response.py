@@ -27,6 +27,8 @@ def run(corner):
     # MISSION MODE AC
     bench.mission_mode(session, corner, result.code)
     freqs, response, cutoff = mission_cutoff(session)
+    bench.write_curve(corner, "response", {"frequency_hz": freqs,
+                                           "gain_db": 20 * np.log10(np.abs(response))})
     error_pct = abs(cutoff / CUTOFF - 1) * 100
 
     # LOAD STEP after trim, the most the port allows (20 fF a side)

@@ -64,6 +64,14 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def write_curve(corner, name, columns):
+    """A curve of the run as name.csv in its run folder, for the datasheet's plots."""
+    names = list(columns)
+    data = np.column_stack([np.real(columns[key]) for key in names])
+    np.savetxt(corner.directory / f"{name}.csv", data, delimiter=",", fmt="%.6g",
+               header=",".join(names), comments="")
+
+
 # DECK
 def defined_subcircuits(path):
     names = set()

@@ -1,10 +1,17 @@
+import argparse
 import csv
 import math
+import sys
 from dataclasses import dataclass, field
+from typing import Protocol
 
 import numpy as np
 
 CSV_HEADER = ["code", "frequency_hz", "real", "imag"]
+
+# A DAC step near the trimmed code above this, in cutoff, is a wiring or weight fault
+# (the nominal step is 1.6 to 2.6 %, a reversed bit order gives 8 steps or more)
+MAX_STEP_PCT = 10.0
 
 
 @dataclass
@@ -20,6 +27,11 @@ class TrimResult:
 
 
 # INSTRUMENTS
+class Instrument(Protocol):
+    def ratio(self, code, freqs):
+        """Complex ratio of the filter path to the direct path at each frequency, at this code."""
+
+
 class ReplayInstrument:
     """Replays stored responses, either a table code -> H on a grid or a callable H(code, f)."""
 
@@ -46,24 +58,27 @@ class ReplayInstrument:
     def from_csv(cls, path, codes=range(32)):
         rows = {}
         with open(path, newline="") as handle:
-            reader = csv.reader(handle)
-            header = next(reader, None)
-            if header is None or [name.strip() for name in header] != CSV_HEADER:
-                raise ValueError(f"{path}: header must be {','.join(CSV_HEADER)}")
-            for number, row in enumerate(reader, start=2):
-                if not row:
-                    continue
-                if len(row) != len(CSV_HEADER):
-                    raise ValueError(f"{path}:{number}: expected {len(CSV_HEADER)} columns, "
-                                     f"got {len(row)}")
-                try:
-                    code = int(row[0])
-                    frequency, real, imag = (float(value) for value in row[1:])
-                except ValueError:
-                    raise ValueError(f"{path}:{number}: non-numeric value in {row}") from None
-                if not all(math.isfinite(value) for value in (frequency, real, imag)):
-                    raise ValueError(f"{path}:{number}: non-finite value in {row}")
-                rows.setdefault(code, []).append((frequency, complex(real, imag)))
+            # a recorded sweep may open with comment lines naming its source
+            numbered = [(number, line) for number, line in enumerate(handle, start=1)
+                        if not line.startswith("#")]
+        parsed = [(number, row) for (number, _), row
+                  in zip(numbered, csv.reader(line for _, line in numbered))]
+        if not parsed or [name.strip() for name in parsed[0][1]] != CSV_HEADER:
+            raise ValueError(f"{path}: header must be {','.join(CSV_HEADER)}")
+        for number, row in parsed[1:]:
+            if not row:
+                continue
+            if len(row) != len(CSV_HEADER):
+                raise ValueError(f"{path}:{number}: expected {len(CSV_HEADER)} columns, "
+                                 f"got {len(row)}")
+            try:
+                code = int(row[0])
+                frequency, real, imag = (float(value) for value in row[1:])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: non-numeric value in {row}") from None
+            if not all(math.isfinite(value) for value in (frequency, real, imag)):
+                raise ValueError(f"{path}:{number}: non-finite value in {row}")
+            rows.setdefault(code, []).append((frequency, complex(real, imag)))
 
         expected = set(codes)
         if set(rows) != expected:
@@ -130,6 +145,13 @@ class NgspiceInstrument:
 # SEARCH
 def format_step(code, attenuation):
     return f"code {code:2d}  a {attenuation:+.4f} dB"
+
+
+def cutoff_over_frequency(attenuation_db):
+    """Cutoff over the measuring frequency of a fourth-order Butterworth response with this
+    attenuation there; infinite where the response shows no loss."""
+    excess = 10 ** (-attenuation_db / 10) - 1
+    return math.inf if excess <= 0 else excess ** (-1 / 8)
 
 
 def attenuation(instrument, code, f_cut=1e6, f_low=10e3):
@@ -207,11 +229,25 @@ def search(instrument, f_cut=1e6, f_low=10e3, target_db=-3.01, codes=range(32), 
                   for low_code, high_code in zip(codes, codes[1:])
                   if low_code in measured and high_code in measured)
     pinned = not crossed and best in (codes[0], codes[-1])
-    out_of_range = pinned or not crossed or abs(error) > half_step
+
+    # DAC steps next to the best code, in cutoff
+    own = cutoff_over_frequency(measured[best])
+    jumps = []
+    for index in around:
+        other = cutoff_over_frequency(measured[codes[index]])
+        jump = math.inf if math.isinf(own) or math.isinf(other) else abs(other / own - 1) * 100
+        jumps.append((jump, codes[index]))
+    jump, jump_code = max(jumps, default=(0.0, best))
+    broken_dac = jump > MAX_STEP_PCT
+
+    out_of_range = pinned or not crossed or broken_dac or abs(error) > half_step
     if pinned:
         reason = f"pinned at code {best}"
     elif not crossed:
         reason = "target not bracketed"
+    elif broken_dac:
+        reason = (f"DAC step of {jump:.1f} % in cutoff between codes {best} and {jump_code} "
+                  f"exceeds {MAX_STEP_PCT:.0f} %")
     elif abs(error) > half_step:
         reason = f"best error {abs(error):.3f} dB exceeds half a step of {half_step:.3f} dB"
     else:
@@ -228,3 +264,35 @@ def write_log(result, path):
         handle.write(f"trim code {result.code}  a {result.attenuation_db:+.4f} dB  "
                      f"error {result.error_db:+.4f} dB  pinned {'yes' if result.pinned else 'no'}  "
                      f"{'out of range' if result.out_of_range else 'in range'} ({result.reason})\n")
+
+
+# COMMAND LINE
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m bukaf.trim",
+        description="Trim code from a recorded sweep of the test-buffer ratio "
+                    "(CSV with columns code,frequency_hz,real,imag for codes 0 to 31).")
+    parser.add_argument("sweep", help="recorded sweep")
+    parser.add_argument("--log", help="also write the step log to this file")
+    parser.add_argument("--cutoff", type=float, default=1e6, help="target cutoff in Hz")
+    parser.add_argument("--low", type=float, default=10e3, help="reference frequency in Hz")
+    args = parser.parse_args(argv)
+
+    try:
+        instrument = ReplayInstrument.from_csv(args.sweep)
+        result = search(instrument, f_cut=args.cutoff, f_low=args.low, log=print)
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    if args.log:
+        write_log(result, args.log)
+
+    if result.out_of_range:
+        print(f"out of range: best code {result.code}, {result.reason}")
+        return 1
+    print(f"trim code {result.code}  error {result.error_db:+.4f} dB ({result.reason})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -6,28 +8,11 @@ import pytest
 from bukaf import trim
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(CASES))
 
-
-def reverse_bits(code):
-    return int(f"{code:05b}"[::-1], 2)
-
-
-def butterworth4(f, fc):
-    s = 1j * f / fc
-    return 1 / ((s * s + 0.7653668647 * s + 1) * (s * s + 1.8477590650 * s + 1))
-
-
-def scale_for(current):
-    """k that puts the cutoff at exactly 1 MHz for the given DAC current (in LSB)."""
-    return (current / 48) ** 0.85
-
-
-def law(k, msb_error=0.0, reversed_bits=False):
-    def response(code, f):
-        dac = reverse_bits(code) if reversed_bits else code
-        current = 34 + dac - (msb_error if dac >= 16 else 0.0)
-        return butterworth4(f, 1e6 * (current / 48) ** 0.85 / k)
-    return response
+from trim_sweeps import butterworth4, law, reverse_bits, scale_for  # noqa: E402
+import trim_sweeps  # noqa: E402
 
 
 def replay(attenuations):
@@ -236,7 +221,7 @@ def garble(tmp_path, edit):
     lambda lines: lines[:20] + ["3,1e4,abc,0"] + lines[21:],
     lambda lines: lines[:20] + ["3,1e4,nan,0"] + lines[21:],
     lambda lines: lines + ["32,1e4,1,0"],
-    lambda lines: lines[1:],
+    lambda lines: [line for line in lines if not line.startswith("code,")],
     lambda lines: [],
 ], ids=["missing code", "missing point", "separator", "extra column", "text", "nan",
         "extra code", "no header", "empty"])
@@ -248,3 +233,101 @@ def test_garbled_sweep_file(tmp_path, edit):
 def test_missing_sweep_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         trim.ReplayInstrument.from_csv(tmp_path / "absent.csv")
+
+
+def test_sweep_cases_match_their_generator(tmp_path):
+    trim_sweeps.main(tmp_path)
+    for name, _, _ in trim_sweeps.CASES:
+        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+
+
+# DAC FAULTS
+def test_cutoff_from_attenuation():
+    assert trim.cutoff_over_frequency(-10 * np.log10(2)) == pytest.approx(1.0)
+    # a section at half the cutoff loses 1 + 2^8 in power at the measuring frequency
+    assert trim.cutoff_over_frequency(-10 * np.log10(257)) == pytest.approx(0.5)
+    assert trim.cutoff_over_frequency(-10 * np.log10(1 + 2 ** -8)) == pytest.approx(2.0)
+    assert trim.cutoff_over_frequency(0.0) == float("inf")
+
+
+@pytest.mark.parametrize("expected", [7, 20])
+def test_code_is_not_off_by_a_factor_of_two(expected):
+    # codes 7 and 20 each sit more than two half steps from half and twice their value
+    instrument = trim.ReplayInstrument(law(scale_for(34 + expected)))
+    result = trim.search(instrument)
+    assert result.code == expected
+    for wrong in (expected // 2, 2 * expected):
+        if wrong <= 31:
+            assert abs(trim.attenuation(instrument, wrong) + 3.01) > 2 * result.half_step_db
+
+
+def test_reversed_bit_order_is_out_of_range():
+    # searched in the natural order, a DAC wired LSB for MSB jumps eight steps or more
+    # between neighbouring codes
+    result = trim.search(trim.ReplayInstrument(law(scale_for(34 + 6), reversed_bits=True)))
+    assert result.out_of_range
+    assert result.reason.startswith("DAC step of ")
+    assert float(result.reason.split()[3]) > 2 * trim.MAX_STEP_PCT
+
+
+@pytest.mark.parametrize("neighbour,level", [(13, -8.0), (15, -0.5)])
+def test_dac_step_on_either_side(neighbour, level):
+    # 0.3 dB steps with code 14 just past the target, and one broken step below or above it
+    levels = [-3.05 + 0.3 * (code - 14) for code in range(32)]
+    levels[neighbour] = level
+    result = trim.search(replay(levels))
+    assert result.code == 14
+    assert result.out_of_range
+    assert result.reason.startswith("DAC step of ")
+    assert f"between codes 14 and {neighbour} " in result.reason
+
+
+def test_nominal_steps_are_far_below_the_dac_limit():
+    # the widest nominal step, at code 0 of a fast section, against the limit
+    instrument = trim.ReplayInstrument(law(scale_for(34)))
+    steps = [trim.cutoff_over_frequency(trim.attenuation(instrument, code)) for code in (0, 1)]
+    assert 1.5 < (steps[1] / steps[0] - 1) * 100 < trim.MAX_STEP_PCT / 3
+
+
+# COMMAND LINE
+def run_cli(*args, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "bukaf.trim", *map(str, args)], cwd=cwd,
+                          capture_output=True, text=True, timeout=120)
+
+
+@pytest.mark.parametrize("name,code", [("trim_sweep.csv", 14), ("trim_sweep_code7.csv", 7),
+                                       ("trim_sweep_code20.csv", 20)])
+def test_cli_prints_the_code(tmp_path, name, code):
+    log = tmp_path / "trim.log"
+    done = run_cli(CASES / name, "--log", log)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert lines[-1].startswith(f"trim code {code} ")
+    assert lines[:-1] == log.read_text().splitlines()[:-1]
+    assert len(lines) - 1 <= 13
+
+
+@pytest.mark.parametrize("name,reason", [("trim_sweep_pinned.csv", "pinned at code 31"),
+                                         ("trim_sweep_reversed.csv", "DAC step of ")])
+def test_cli_out_of_range(name, reason):
+    done = run_cli(CASES / name)
+    assert done.returncode == 1
+    verdict = done.stdout.splitlines()[-1]
+    assert verdict.startswith("out of range: best code ")
+    assert reason in verdict
+
+
+def test_cli_missing_sweep(tmp_path):
+    done = run_cli(tmp_path / "absent.csv")
+    assert done.returncode == 2
+    assert done.stdout == ""
+    assert "absent.csv" in done.stderr
+
+
+@pytest.mark.parametrize("edit", [lambda lines: lines[:-1], lambda lines: lines[:30] + ["3,1e4,abc,0"] + lines[31:]],
+                         ids=["missing point", "text"])
+def test_cli_garbled_sweep(tmp_path, edit):
+    done = run_cli(garble(tmp_path, edit))
+    assert done.returncode == 2
+    assert "trim code" not in done.stdout
+    assert done.stderr.startswith("error: ")

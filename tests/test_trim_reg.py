@@ -6,6 +6,9 @@ from pathlib import Path
 
 import pytest
 
+from benches import logic as logic_bench
+from bukaf.logic import count
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -27,18 +30,9 @@ def run_generator(netlist, output):
 # RTL SIMULATION
 
 def test_rtl_bench(tmp_path):
-    image = tmp_path / "trim_reg_tb.vvp"
-    subprocess.run(
-        [IVERILOG, "-g2012", "-Wall", "-o", str(image),
-         str(CASES / "trim_reg_tb.sv"), str(ROOT / "rtl" / "trim_reg.sv")],
-        check=True, capture_output=True, text=True,
-    )
-    result = subprocess.run([VVP, "-n", str(image)], capture_output=True, text=True, check=True)
-    summary = re.findall(r"^trim_reg_tb: (\d+) checks, (\d+) failures$", result.stdout, re.M)
-    assert summary, result.stdout
-    checks, failures = map(int, summary[-1])
-    assert checks > 1000
-    assert failures == 0, result.stdout
+    output = logic_bench.run("trim_reg_bench", "rtl", tmp_path)
+    assert count(output, "checks") > 8000
+    assert count(output, "failures") == 0, output
 
 
 # GATE NETLIST GENERATOR
