@@ -48,30 +48,23 @@ def _number(text, name):
     return value
 
 
-def _metric_count(metrics, key, path):
+def _metric(metrics, key, path, count=False):
+    """A number of the flow's metrics; a count must be a whole number, never negative."""
     if key not in metrics:
         raise FlowError(f"no {key} in {path}")
     value = metrics[key]
-    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+    kinds = int if count else (int, float)
+    if isinstance(value, bool) or not isinstance(value, kinds) or (count and value < 0):
         raise FlowError(f"garbled {key} in {path}: {value!r}")
-    return value
-
-
-def _metric_number(metrics, key, path):
-    if key not in metrics:
-        raise FlowError(f"no {key} in {path}")
-    value = metrics[key]
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise FlowError(f"garbled {key} in {path}: {value!r}")
-    return _number(value, key)
+    return value if count else _number(value, key)
 
 
 # ROUTING AND LAYOUT DRC
 def route_violations(path):
     """The detailed router's last DRC count and its antenna nets, from 5_2_route.json."""
     metrics = _json(path)
-    return {"route_drc_errors": _metric_count(metrics, "detailedroute__route__drc_errors", path),
-            "antenna_nets": _metric_count(metrics, "detailedroute__antenna__violating__nets", path)}
+    return {"route_drc_errors": _metric(metrics, "detailedroute__route__drc_errors", path, count=True),
+            "antenna_nets": _metric(metrics, "detailedroute__antenna__violating__nets", path, count=True)}
 
 
 def layout_violations(path, top=DESIGN):
@@ -143,8 +136,8 @@ def worst_slack(slacks):
 def flow_slack(path):
     """The flow's own last worst setup and hold slack, from 6_report.json."""
     metrics = _json(path)
-    return (_metric_number(metrics, "finish__timing__setup__ws", path),
-            _metric_number(metrics, "finish__timing__hold__ws", path))
+    return (_metric(metrics, "finish__timing__setup__ws", path),
+            _metric(metrics, "finish__timing__hold__ws", path))
 
 
 def check_agreement(name, ours, flows):
@@ -155,7 +148,7 @@ def check_agreement(name, ours, flows):
 def electrical_violations(path):
     """Slew, capacitance and fanout violations of the finished layout, from 6_report.json."""
     metrics = _json(path)
-    return sum(_metric_count(metrics, f"finish__timing__drv__{kind}", path)
+    return sum(_metric(metrics, f"finish__timing__drv__{kind}", path, count=True)
                for kind in ("max_slew", "max_cap", "max_fanout"))
 
 
