@@ -2,6 +2,9 @@
 include mk/tables.mk
 include mk/logic.mk
 include mk/layout.mk
+include mk/model.mk
+include mk/flow.mk
+include mk/datasheet.mk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
@@ -10,7 +13,7 @@ SHELL := /bin/bash
 
 .PHONY: all setup test signoff ci check-gates crossings clean
 
-all: tables plots check-gates gds
+all: tables plots check-gates gds model
 
 # APT AND PIP PACKAGES
 setup:

@@ -60,6 +60,11 @@ def failed_lines(output):
     return bad
 
 
+def _title(line):
+    # ngspice lists a circuit by its title line in lower case
+    return " ".join(str(line).lower().split())
+
+
 def _string_list(pointer):
     names = []
     index = 0
@@ -70,7 +75,7 @@ def _string_list(pointer):
 
 
 class Session:
-    """One ngspice circuit in the shared library; only one Session per process."""
+    """ngspice in the shared library, one Session per process, with one circuit or more."""
 
     def __init__(self, circuit, log_path):
         global _session_created
@@ -109,6 +114,11 @@ class Session:
             self.command("osdi " + os.path.join(osdi_dir, name))
 
         # CIRCUIT
+        self.title = None
+        self._temperatures = {}
+        self._circuit(circuit)
+
+    def _circuit(self, circuit):
         lines = [str(line) for line in circuit]
         if not lines:
             raise NgspiceError("empty circuit")
@@ -116,8 +126,46 @@ class Session:
             lines.append(".end")
         array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
         start = len(self.lines)
-        code = lib.ngSpice_Circ(array)
+        code = self._lib.ngSpice_Circ(array)
         self._check("circuit", code, start)
+        self.title = _title(lines[0])
+        self.temperature = None
+
+    # FURTHER CIRCUITS
+    def load(self, circuit):
+        """Adds a further circuit, which becomes the current one; returns its title.
+
+        ngspice keeps every circuit with its own options and temperature, and select()
+        goes back to one by its title, so titles must differ."""
+        circuit = list(circuit)
+        title = _title(circuit[0]) if circuit else ""
+        if self.loaded(title):
+            raise NgspiceError(f"a circuit titled {title!r} is loaded already")
+        self._temperatures[self.title] = self.temperature
+        self._circuit(circuit)
+        return self.title
+
+    def circuits(self):
+        """Titles of the loaded circuits with the numbers that setcirc takes."""
+        numbers = {}
+        for line in self.command("setcirc"):
+            match = re.search(r"(\d+)\t(.*)$", line)
+            if match:
+                numbers[_title(match.group(2))] = int(match.group(1))
+        return numbers
+
+    def loaded(self, title):
+        return _title(title) in self.circuits()
+
+    def select(self, title):
+        title = _title(title)
+        numbers = self.circuits()
+        if title not in numbers:
+            raise NgspiceError(f"no circuit titled {title!r}")
+        self._temperatures[self.title] = self.temperature
+        self.command(f"setcirc {numbers[title]}")
+        self.title = title
+        self.temperature = self._temperatures.get(title)
 
     # CALLBACKS
     def _on_output(self, text, ident, user):
