@@ -141,3 +141,35 @@ The first version of the planted layout fault left a PMOS without its tap and al
 ## The kit's deck misses parts of two rules
 
 The own rule check follows the kit's deck for LU.b and the wide-metal spacing rules, but the deck flags an N+ area only when it misses every tie completely, and its shielded spacing check hides the gap between two wide lines and a notch of a wide shape. Our check flags the part of an N+ area beyond 20 um and measures unshielded, and its tests hold both cases.
+
+## Unknown outputs missed by Icarus
+
+The reset test first asked `$isunknown` of the concatenated outputs, which Icarus 13 evaluated as true inside an `if` even when no bit was unknown, so the count did not follow the outputs. The test now compares the reduction XOR of each output with 1'bx, which is unknown when any bit is X or Z, and counts the outputs one by one.
+
+## No reset edge at time zero
+
+rst_n was declared with the value 0, so the simulator saw no falling edge, the asynchronous reset never ran and the registers stayed X. The benches now start rst_n at X and drive it low a little later, as a supply ramp would leave it.
+
+## Kit cell models in Icarus
+
+The kit's standard-cell Verilog does not compile whole in Icarus, because its specify blocks hold `ifnone` edge paths that Icarus cannot build. The gate-level bench passes the cell and primitive files as libraries (`-l`), so only the cells that the netlist uses are read, and compiles with `-gno-specify`, which leaves the cells without delays.
+
+## A route error beside the power ring
+
+Detailed routing of trim_reg left one Metal3 spacing error between the sle pin and a VDD via stack for 19 iterations. The pin had been placed on the east edge, next to the stack where a followpin meets the platform's ring. Pins are now kept to the north and south edges (`PLACE_PINS_ARGS`), and routing is clean after two iterations.
+
+## Density rules on a bare block
+
+The flow's own `make drc` reported 15 errors on trim_reg, all of them density rules of a whole chip (AFil, GFil, Metal1 to Metal5 and TopMetal fill) over the 95 x 98 um block. The chip's fill has to meet them, so the flow script runs the kit's maximal deck itself with `densityRules=false`, and density stays an item for the top level.
+
+## Model high at slow_cold
+
+The first model read the trimmed cutoff 2.7 % high at slow_cold (1.3 % at tt). The cell deck held its ports at vcm, but the slaves hold every node pair about 1.5 mV above it, which lowers gmb by about 1 %. The lock deck now includes one cell with its slave, and the cell deck takes the node common mode from it.
+
+## gm scaled by width
+
+gm was first scaled by width from the 5 um-finger cell, but the narrower damping fingers give 1 to 1.6 % more gm per width, and the drawn section uses 16 fingers of 3.31 to 5.025 um. Each cell size is now measured on its own, with its own lock factor and gm/gds, and the drawn section is sized from its extracted input fingers.
+
+## Block deck over the sign-off netlist
+
+A block deck written as `cells.spice` in the run folder overwrote the sign-off netlist of the same name, which the deck then included in itself, and ngspice crashed. Block decks are now written as `*_deck.spice`.
