@@ -107,27 +107,27 @@ def measure_lock(session, corner, code, temperature):
 
 
 # CELLS, SLAVES AND BUFFERS
+def _pair(prefix, side):
+    """Sources of one port pair from vnode, driven in antiphase by _drive."""
+    return [f"v{prefix}{side}p {prefix}{side}p vnode dc 0 ac 0",
+            f"v{prefix}{side}m {prefix}{side}m vnode dc 0 ac 0 180"]
+
+
 def _two_port(prefix, subckt, params=""):
     """A block with its input pair and output pair each on its own source from vnode."""
-    return [f"v{prefix}ip {prefix}ip vnode dc 0 ac 0",
-            f"v{prefix}im {prefix}im vnode dc 0 ac 0 180",
-            f"v{prefix}op {prefix}op vnode dc 0 ac 0",
-            f"v{prefix}om {prefix}om vnode dc 0 ac 0 180",
-            f"x{prefix} {prefix}ip {prefix}im {prefix}op {prefix}om vngm vbp vdd 0 {subckt} {params}"]
+    return _pair(prefix, "i") + _pair(prefix, "o") + [
+        f"x{prefix} {prefix}ip {prefix}im {prefix}op {prefix}om vngm vbp vdd 0 {subckt} {params}"]
 
 
 def _slave(prefix, subckt, params=""):
-    return [f"v{prefix}ip {prefix}ip vnode dc 0 ac 0",
-            f"v{prefix}im {prefix}im vnode dc 0 ac 0 180",
-            f"x{prefix} {prefix}ip {prefix}im vngm vngm vcm vbp vdd 0 {subckt} {params}"]
+    return _pair(prefix, "i") + [f"x{prefix} {prefix}ip {prefix}im vngm vngm vcm vbp vdd 0 {subckt} {params}"]
 
 
 def _buffer(prefix):
-    return [f"v{prefix}ip {prefix}ip vnode dc 0 ac 0",
-            f"v{prefix}im {prefix}im vnode dc 0 ac 0 180",
-            f"c{prefix}op {prefix}op 0 {bench.PROBE_LOAD}",
-            f"c{prefix}om {prefix}om 0 {bench.PROBE_LOAD}",
-            f"x{prefix} {prefix}ip {prefix}im {prefix}op {prefix}om vbt_test vdd_test 0 test_buffer"]
+    return _pair(prefix, "i") + [
+        f"c{prefix}op {prefix}op 0 {bench.PROBE_LOAD}",
+        f"c{prefix}om {prefix}om 0 {bench.PROBE_LOAD}",
+        f"x{prefix} {prefix}ip {prefix}im {prefix}op {prefix}om vbt_test vdd_test 0 test_buffer"]
 
 
 def blocks(corner):

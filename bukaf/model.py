@@ -133,17 +133,8 @@ def agreement_pct(value, reference):
 
 def level_crossing(x, y, level):
     """First x at which y rises through level, interpolated on log x; x must increase."""
-    try:
-        x = np.asarray(x, dtype=float)
-        y = np.asarray(y, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"sweep is not numeric: {error}") from None
-    if x.ndim != 1 or y.shape != x.shape or x.size < 2:
-        raise ValueError("sweep must be two vectors of one length, two points or more")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise ValueError("sweep holds non-finite values")
-    if x[0] <= 0 or np.any(np.diff(x) <= 0):
-        raise ValueError("x must be positive and strictly increasing")
+    x, y = _sweep(x, y)
+    y = y.real
     if y[0] >= level:
         raise ValueError(f"sweep starts at or above {level}")
     for index in range(1, x.size):
@@ -240,7 +231,8 @@ def passive_copy(header, body, pair, name):
 
 def stripped_copy(header, body, name):
     """The subcircuit without its capacitors, for a section whose own netlist holds them."""
-    kept = [card for card in body if card not in {c[3] for c in capacitor_cards(body)}]
+    capacitors = {found[3] for found in capacitor_cards(body)}
+    kept = [card for card in body if card not in capacitors]
     return [" ".join([header[0], name] + header[2:])] + kept + [f".ends {name}"]
 
 

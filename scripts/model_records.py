@@ -87,25 +87,36 @@ def _db(values):
     return 20 * np.log10(np.abs(values))
 
 
-def record_codes(session, corner, declared, trimmed):
+def _compare_cutoff(session, corner, declared, structure, code, temperature, tag):
+    """Parameters, both responses and the cutoff row of the model against the transistors."""
     from benches import model
     from bukaf import model as fit
+
+    freqs, transistor, transistor_cutoff = _transistor_cutoff(session, corner, code, temperature)
+    params, _ = model.parameters(session, corner, code,
+                                 corner.temp if temperature is None else temperature, structure)
+    model.check_parameters(params, declared)
+    model_freqs, modelled, model_cutoff = _model_response(session, corner, params, tag)
+    if not np.allclose(freqs, model_freqs):
+        raise ValueError("model and transistor sweeps differ")
+    row = [f"{model_cutoff:.6g}", f"{transistor_cutoff:.6g}",
+           f"{fit.agreement_pct(model_cutoff, transistor_cutoff):.4f}"]
+    return params, (freqs, modelled, transistor), row
+
+
+def record_codes(session, corner, declared, trimmed):
+    from benches import model
 
     structure = model.blocks(corner)
     rows, response_rows, first = [], [], None
     for code in CODES:
-        freqs, transistor, transistor_cutoff = _transistor_cutoff(session, corner, code)
-        params, _ = model.parameters(session, corner, code, corner.temp, structure)
-        model.check_parameters(params, declared)
-        model_freqs, modelled, model_cutoff = _model_response(session, corner, params, f"code{code}")
-        if not np.allclose(freqs, model_freqs):
-            raise ValueError("model and transistor sweeps differ")
+        params, (freqs, modelled, transistor), row = _compare_cutoff(
+            session, corner, declared, structure, code, None, f"code{code}")
         first = first or params
-        rows.append([code, f"{model_cutoff:.6g}", f"{transistor_cutoff:.6g}",
-                     f"{fit.agreement_pct(model_cutoff, transistor_cutoff):.4f}"])
+        rows.append([code] + row)
         response_rows += [[code, f"{f:.6g}", f"{m:.5f}", f"{t:.5f}"]
                           for f, m, t in zip(freqs, _db(modelled), _db(transistor))]
-        print(f"code {code}: model {model_cutoff:.6g} Hz, transistors {transistor_cutoff:.6g} Hz", flush=True)
+        print(f"code {code}: model {row[0]} Hz, transistors {row[1]} Hz", flush=True)
     write_csv(FOLDER / f"cutoff_code_{corner.name}.csv",
               ["code", "cutoff_model_hz", "cutoff_transistor_hz", "difference_pct"], rows)
     write_csv(FOLDER / f"response_code_{corner.name}.csv",
@@ -195,14 +206,11 @@ def record_temperature(session, corner, declared, trimmed):
     structure = model.blocks(corner)
     rows, first = [], None
     for temperature in TEMPERATURES:
-        _, _, transistor_cutoff = _transistor_cutoff(session, corner, trimmed, temperature)
-        params, _ = model.parameters(session, corner, trimmed, temperature, structure)
-        model.check_parameters(params, declared)
-        _, _, model_cutoff = _model_response(session, corner, params, f"temp{temperature:.0f}")
+        params, _, row = _compare_cutoff(session, corner, declared, structure, trimmed,
+                                         temperature, f"temp{temperature:.0f}")
         first = first or params
-        rows.append([f"{temperature:g}", f"{model_cutoff:.6g}", f"{transistor_cutoff:.6g}",
-                     f"{fit.agreement_pct(model_cutoff, transistor_cutoff):.4f}"])
-        print(f"{temperature:g} C: model {model_cutoff:.6g} Hz, transistors {transistor_cutoff:.6g} Hz", flush=True)
+        rows.append([f"{temperature:g}"] + row)
+        print(f"{temperature:g} C: model {row[0]} Hz, transistors {row[1]} Hz", flush=True)
     write_csv(FOLDER / f"cutoff_temperature_{corner.name}.csv",
               ["temperature_c", "cutoff_model_hz", "cutoff_transistor_hz", "difference_pct"], rows)
     reference = {row[0]: float(row[1]) for row in rows}["27"]
@@ -265,6 +273,12 @@ def _source(summary):
             f"trimmed at 0.6 V and 27 C to code {summary['code']}.")
 
 
+def _cutoff_table(label, rows):
+    lines = [f"| {label} | Model cutoff (kHz) | Transistor cutoff (kHz) | Difference (%) |", "|---|---|---|---|"]
+    return lines + [f"| {point} | {float(m) / 1e3:.2f} | {float(t) / 1e3:.2f} | {d} |"
+                    for point, m, t, d in rows]
+
+
 def _parameter_table(params):
     lines = ["| Parameter | Value |", "|---|---|"]
     for key, value in params.items():
@@ -300,11 +314,8 @@ def render(name, corner, summary=None, failure=None, log=""):
                   f"{result['model_cutoff_code31_hz'] / 1e3:.1f} kHz at code 31, in steps of "
                   f"{result['smallest_step_pct']:.2f} to {result['largest_step_pct']:.2f} %. It is within "
                   f"{result['worst_difference_pct']:.2f} % of the transistors' at every code (worst at code "
-                  f"{result['worst_code']}).", "",
-                  "| Code | Model cutoff (kHz) | Transistor cutoff (kHz) | Difference (%) |",
-                  "|---|---|---|---|"]
-        lines += [f"| {code} | {float(m) / 1e3:.2f} | {float(t) / 1e3:.2f} | {d} |"
-                  for code, m, t, d in summary["rows"]]
+                  f"{result['worst_code']}).", ""]
+        lines += _cutoff_table("Code", summary["rows"])
     elif name == "hd3":
         text = (f"At {SPEC_AMPLITUDE * 1e3:.0f} mVpp and {TONE / 1e3:.0f} kHz the model gives "
                 f"{result['model_hd3_spec_db']:.1f} dB and the transistors "
@@ -330,11 +341,8 @@ def render(name, corner, summary=None, failure=None, log=""):
         lines += [f"At code {summary['code']} the model's cutoff moves by at most "
                   f"{result['model_drift_pct']:.2f} % from its value at 27 C, and it is within "
                   f"{result['worst_difference_pct']:.2f} % of the transistors' at every temperature "
-                  f"(worst at {result['worst_temperature_c']:g} C).", "",
-                  "| Temperature (C) | Model cutoff (kHz) | Transistor cutoff (kHz) | Difference (%) |",
-                  "|---|---|---|---|"]
-        lines += [f"| {temp} | {float(m) / 1e3:.2f} | {float(t) / 1e3:.2f} | {d} |"
-                  for temp, m, t, d in summary["rows"]]
+                  f"(worst at {result['worst_temperature_c']:g} C).", ""]
+        lines += _cutoff_table("Temperature (C)", summary["rows"])
     lines += ["", f"## Parameters at the first point ({'code 0' if name == 'codes' else 'code ' + str(summary['code'])}"
               f"{', ' + str(summary['rows'][0][0]) + ' C' if name == 'temperature' else ''})", ""]
     lines += _parameter_table(summary["parameters"])
