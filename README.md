@@ -112,16 +112,16 @@ make ci        # tables, synthesis and gate netlist check, tests, then signoff r
 
 The project needs the `signoff` command, which judges every row of `signoff/bukaf.toml` (the whole macro, kind models) and `signoff/biquad_hq.toml` (the drawn core, kind analog) against the specification's locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure stands in `signoff/pending`, and CI prints that list after each run.
 
-Four planted faults are `[[fault]]` entries, each a patch under `tests/faults/` that sign-off applies to a copy:
+Four planted faults are `[[fault]]` entries, each a patch under `tests/faults/` that sign-off applies to a copy. The figures in the last column come from the fault runs of `signoff run signoff/bukaf.toml` in CI (every corner of the row, high-Q biquad extracted) and, for the layout fault, of `signoff run signoff/biquad_hq.toml`:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| slave_wells_swapped | the sense and reference wells of cm_slave swapped | startup_cm_final (the outputs end 300 mV off half the supply at tt) |
-| bias_dac_half_dv_resistor | both segments of the lock's dV resistor at half length, so the lock doubles every cell's gm | cutoff_supply (no code reaches 1 MHz, the trim reports itself out of range and the cutoff is 125 to 164 % off at tt) |
+| slave_wells_swapped | the sense and reference wells of cm_slave swapped | startup_cm_final (the outputs end 275 to 322 mV off half the supply) |
+| bias_dac_half_dv_resistor | both segments of the lock's dV resistor at half length, so the lock doubles every cell's gm | cutoff_supply (no code reaches 1 MHz, the trim reports itself out of range and the cutoff is 17.7 to 221 % off) |
 | biquad_hq_missing_well_tap | one pseudo-resistor's well tap left out of the layout | LVS |
-| trim_reg_sdo_wrong_end | sdo taken from the last bit shifted in instead of the first | logic_bench (1784 failed checks at tt) |
+| trim_reg_sdo_wrong_end | sdo taken from the last bit shifted in instead of the first | logic_bench (1784 failed checks) |
 
-The lock fault also moves the model's figures: with it the model bench reads the trimmed cutoff 7.4 % (tt) and 4.4 % (fast_hot) away from the transistors', because at code 31 the loads then sit near the top of their window. These model figures come from one run on a copy and are not part of the fault entry.
+The lock fault also moves the model's figures: with it the model bench reads the trimmed cutoff 7.4 % (tt) and 4.4 % (fast_hot) away from the transistors', because at code 31 the loads then sit near the top of their window. At slow_cold it still agrees within 0.36 %. These model figures come from `signoff sim signoff/bukaf.toml model` at the three corners on a patched copy (extracted biquad_hq) and are not part of the fault entry.
 
 ## Testbenches
 
