@@ -1,6 +1,7 @@
 import argparse
 import csv
 import math
+import os
 import sys
 from dataclasses import dataclass, field
 from typing import Protocol
@@ -12,6 +13,15 @@ CSV_HEADER = ["code", "frequency_hz", "real", "imag"]
 # A DAC step near the trimmed code above this, in cutoff, is a wiring or weight fault
 # (the nominal step is 1.6 to 2.6 %, a reversed bit order gives 8 steps or more)
 MAX_STEP_PCT = 10.0
+
+# A replayed frequency must lie this close to a recorded one, relative to itself. It moves the
+# loss at the cutoff by under 2e-5 dB, against a half step of 0.1 dB or more, and it admits a
+# frequency written to seven significant digits.
+FREQUENCY_TOLERANCE = 1e-6
+
+
+class InputError(ValueError):
+    """A sweep or an argument that the procedure cannot use; the message names the file or option."""
 
 
 @dataclass
@@ -33,9 +43,11 @@ class Instrument(Protocol):
 
 
 class ReplayInstrument:
-    """Replays stored responses, either a table code -> H on a grid or a callable H(code, f)."""
+    """Replays stored responses, either a table code -> H on a grid or a callable H(code, f).
+    A table answers only at its own frequencies and never interpolates."""
 
-    def __init__(self, responses, freqs=None):
+    def __init__(self, responses, freqs=None, source="replay table"):
+        self.source = str(source)
         if callable(responses):
             self._law = responses
             return
@@ -56,35 +68,46 @@ class ReplayInstrument:
 
     @classmethod
     def from_csv(cls, path, codes=range(32)):
-        rows = {}
-        with open(path, newline="") as handle:
-            # a recorded sweep may open with comment lines naming its source
-            numbered = [(number, line) for number, line in enumerate(handle, start=1)
-                        if not line.startswith("#")]
-        parsed = [(number, row) for (number, _), row
-                  in zip(numbered, csv.reader(line for _, line in numbered))]
+        # a spreadsheet may save its byte order mark ahead of the first line
+        try:
+            with open(path, newline="", encoding="utf-8-sig") as handle:
+                lines = list(handle)
+        except UnicodeDecodeError:
+            raise InputError(f"{path}: not UTF-8 text") from None
+
+        # a recorded sweep may open with comment lines naming its source
+        parsed = []
+        for number, line in enumerate(lines, start=1):
+            if line.startswith("#"):
+                continue
+            try:
+                parsed.append((number, next(csv.reader([line]), [])))
+            except csv.Error as error:
+                raise InputError(f"{path}:{number}: {error}") from None
         if not parsed or [name.strip() for name in parsed[0][1]] != CSV_HEADER:
-            raise ValueError(f"{path}: header must be {','.join(CSV_HEADER)}")
+            raise InputError(f"{path}: header must be {','.join(CSV_HEADER)}")
+
+        rows = {}
         for number, row in parsed[1:]:
             if not row:
                 continue
             if len(row) != len(CSV_HEADER):
-                raise ValueError(f"{path}:{number}: expected {len(CSV_HEADER)} columns, "
+                raise InputError(f"{path}:{number}: expected {len(CSV_HEADER)} columns, "
                                  f"got {len(row)}")
             try:
                 code = int(row[0])
                 frequency, real, imag = (float(value) for value in row[1:])
             except ValueError:
-                raise ValueError(f"{path}:{number}: non-numeric value in {row}") from None
+                raise InputError(f"{path}:{number}: non-numeric value in {shorten(row)}") from None
             if not all(math.isfinite(value) for value in (frequency, real, imag)):
-                raise ValueError(f"{path}:{number}: non-finite value in {row}")
+                raise InputError(f"{path}:{number}: non-finite value in {shorten(row)}")
             rows.setdefault(code, []).append((frequency, complex(real, imag)))
 
         expected = set(codes)
         if set(rows) != expected:
             missing = sorted(expected - set(rows))
             extra = sorted(set(rows) - expected)
-            raise ValueError(f"{path}: missing codes {missing}, unexpected codes {extra}")
+            raise InputError(f"{path}: missing codes {missing}, unexpected codes {extra}")
 
         grid = None
         responses = {}
@@ -94,27 +117,41 @@ class ReplayInstrument:
             if grid is None:
                 grid = freqs
             elif freqs != grid:
-                raise ValueError(f"{path}: code {code} is not on the same frequency grid")
+                raise InputError(f"{path}: code {code} is not on the same frequency grid")
             responses[code] = [point[1] for point in points]
-        return cls(responses, grid)
+        try:
+            instrument = cls(responses, grid, source=path)
+        except ValueError as error:
+            raise InputError(f"{path}: {error}") from None
+
+        # filter over direct falls across any grid, so a rise at every code means the
+        # file holds direct over filter
+        if len(grid) > 1 and all(abs(response[-1]) > abs(response[0])
+                                 for response in instrument.table.values()):
+            raise InputError(f"{path}: ratio rises with frequency at every code, "
+                             f"so it is direct over filter, not filter over direct")
+        return instrument
 
     def ratio(self, code, freqs):
         freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
         if self._law is not None:
             return np.array([complex(self._law(code, f)) for f in freqs])
         if code not in self.table:
-            raise ValueError(f"no replay response for code {code}")
-        low, high = self.freqs[0], self.freqs[-1]
-        if np.any(freqs < low * (1 - 1e-9)) or np.any(freqs > high * (1 + 1e-9)):
-            raise ValueError(f"frequencies {freqs} leave the replay grid {low}..{high} Hz")
+            raise InputError(f"{self.source}: no response for code {code}")
 
-        # magnitude and phase are interpolated in log frequency
-        response = self.table[code]
-        log_grid = np.log(self.freqs)
-        log_f = np.log(np.clip(freqs, low, high))
-        magnitude = np.interp(log_f, log_grid, np.log(np.abs(response)))
-        phase = np.interp(log_f, log_grid, np.unwrap(np.angle(response)))
-        return np.exp(magnitude + 1j * phase)
+        nearest = [int(np.argmin(np.abs(self.freqs - f))) for f in freqs]
+        missing = [f for f, index in zip(freqs, nearest)
+                   if not abs(self.freqs[index] - f) <= FREQUENCY_TOLERANCE * f]
+        if missing:
+            listed = ", ".join(f"{f:.9g} Hz" for f in missing)
+            raise InputError(f"{self.source}: no point at {listed} (within "
+                             f"{FREQUENCY_TOLERANCE:g} relative), and a replay never interpolates")
+        return self.table[code][nearest]
+
+
+def shorten(row, limit=80):
+    text = repr(row)
+    return text if len(text) <= limit else text[:limit - 3] + "..."
 
 
 class NgspiceInstrument:
@@ -150,7 +187,11 @@ def format_step(code, attenuation):
 def cutoff_over_frequency(attenuation_db):
     """Cutoff over the measuring frequency of a fourth-order Butterworth response with this
     attenuation there; infinite where the response shows no loss."""
-    excess = 10 ** (-attenuation_db / 10) - 1
+    loss = -attenuation_db / 10
+    if loss > 300:
+        # 10 ** loss would overflow a float, and the 1 below no longer counts
+        return 10 ** (-loss / 8)
+    excess = 10 ** loss - 1
     return math.inf if excess <= 0 else excess ** (-1 / 8)
 
 
@@ -158,7 +199,11 @@ def attenuation(instrument, code, f_cut=1e6, f_low=10e3):
     ratio = np.asarray(instrument.ratio(code, [f_low, f_cut]), dtype=complex)
     if ratio.shape != (2,) or not np.all(np.isfinite(ratio)) or np.any(ratio == 0):
         raise ValueError(f"code {code}: unusable ratio {ratio}")
-    return 20 * math.log10(abs(ratio[1] / ratio[0]))
+    with np.errstate(all="ignore"):
+        gain = abs(ratio[1] / ratio[0])
+    if not 0 < gain < math.inf:
+        raise ValueError(f"code {code}: ratio {ratio} gives no finite loss")
+    return 20 * math.log10(gain)
 
 
 def search(instrument, f_cut=1e6, f_low=10e3, target_db=-3.01, codes=range(32), log=None):
@@ -257,18 +302,56 @@ def search(instrument, f_cut=1e6, f_low=10e3, target_db=-3.01, codes=range(32), 
                       half_step_db=half_step)
 
 
+def log_lines(result):
+    lines = [format_step(code, value) for code, value in result.steps]
+    lines.append(f"trim code {result.code}  a {result.attenuation_db:+.4f} dB  "
+                 f"error {result.error_db:+.4f} dB  pinned {'yes' if result.pinned else 'no'}  "
+                 f"{'out of range' if result.out_of_range else 'in range'} ({result.reason})")
+    return lines
+
+
 def write_log(result, path):
     with open(path, "w") as handle:
-        for code, value in result.steps:
-            handle.write(format_step(code, value) + "\n")
-        handle.write(f"trim code {result.code}  a {result.attenuation_db:+.4f} dB  "
-                     f"error {result.error_db:+.4f} dB  pinned {'yes' if result.pinned else 'no'}  "
-                     f"{'out of range' if result.out_of_range else 'in range'} ({result.reason})\n")
+        for line in log_lines(result):
+            handle.write(line + "\n")
 
 
 # COMMAND LINE
+class OneLineParser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"error: {message}\n")
+
+
+def say(line):
+    try:
+        print(line, flush=True)
+    except OSError as error:
+        # stdout goes to the null device, so that the interpreter's own flush at exit stays quiet
+        os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
+        raise OSError(error.errno, error.strerror, "standard output") from None
+
+
+def same_file(first, second):
+    try:
+        return os.path.samefile(first, second)
+    except OSError:
+        return False
+
+
+def describe(error, sweep):
+    if isinstance(error, InputError):
+        text = str(error)
+    elif isinstance(error, OSError):
+        text = f"{error.filename or sweep}: {error.strerror or error}"
+    elif isinstance(error, (ValueError, ArithmeticError)):
+        text = f"{sweep}: {error}"
+    else:
+        text = f"{sweep}: {type(error).__name__}: {error}"
+    return " ".join(text.splitlines())
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(
+    parser = OneLineParser(
         prog="python3 -m bukaf.trim",
         description="Trim code from a recorded sweep of the test-buffer ratio "
                     "(CSV with columns code,frequency_hz,real,imag for codes 0 to 31).")
@@ -278,20 +361,47 @@ def main(argv=None):
     parser.add_argument("--low", type=float, default=10e3, help="reference frequency in Hz")
     args = parser.parse_args(argv)
 
+    log = None
     try:
-        instrument = ReplayInstrument.from_csv(args.sweep)
-        result = search(instrument, f_cut=args.cutoff, f_low=args.low, log=print)
-    except (OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    if args.log:
-        write_log(result, args.log)
+        if not 0 < args.low < args.cutoff < math.inf:
+            raise InputError(f"--low {args.low:g} and --cutoff {args.cutoff:g} must be positive, "
+                             f"finite and in rising order")
 
-    if result.out_of_range:
-        print(f"out of range: best code {result.code}, {result.reason}")
-        return 1
-    print(f"trim code {result.code}  error {result.error_db:+.4f} dB ({result.reason})")
-    return 0
+        # the log is opened before the search, so that a path it cannot take stops the run
+        # ahead of any step, and a verdict is printed only once its log is written
+        if args.log:
+            if same_file(args.log, args.sweep):
+                raise InputError(f"{args.log}: the log would overwrite the sweep")
+            log = open(args.log, "w")
+
+        instrument = ReplayInstrument.from_csv(args.sweep)
+        result = search(instrument, f_cut=args.cutoff, f_low=args.low, log=say)
+        if log is not None:
+            try:
+                log.write("".join(line + "\n" for line in log_lines(result)))
+                log.close()
+            except OSError as error:
+                raise OSError(error.errno, error.strerror, args.log) from None
+
+        if result.out_of_range:
+            say(f"out of range: best code {result.code}, {result.reason}")
+            return 1
+        say(f"trim code {result.code}  error {result.error_db:+.4f} dB ({result.reason})")
+        return 0
+
+    # Python's own exit code for an uncaught exception is 1, the out-of-range code, so anything
+    # unforeseen is reported here as a failed input too
+    except Exception as error:
+        problem = describe(error, args.sweep)
+
+    if log is not None and not log.closed:
+        try:
+            log.write(f"error: {problem}\n")
+            log.close()
+        except OSError:
+            pass
+    print(f"error: {problem}", file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":

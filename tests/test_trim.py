@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -199,11 +200,77 @@ def test_sweep_file():
     assert instrument.ratio(14, [1e6])[0] == pytest.approx(butterworth4(1e6, 1e6), rel=1e-9)
 
 
-def test_table_interpolation():
+def test_table_never_interpolates():
     freqs = np.logspace(4, 7, 61)
-    instrument = trim.ReplayInstrument({14: butterworth4(freqs, 1e6)}, freqs)
+    instrument = trim.ReplayInstrument({14: butterworth4(freqs, 1e6)}, freqs, source="table 14")
+    assert np.all(instrument.ratio(14, freqs[[40, 3]]) == butterworth4(freqs[[40, 3]], 1e6))
     for f in (3.3e5, 1.37e6):
-        assert instrument.ratio(14, [f])[0] == pytest.approx(butterworth4(f, 1e6), rel=1e-2)
+        with pytest.raises(trim.InputError, match=f"^table 14: no point at {f:.9g} Hz "):
+            instrument.ratio(14, [1e6, f])
+
+
+@pytest.mark.parametrize("offset,found", [(0.9e-6, True), (-0.9e-6, True),
+                                          (1.1e-6, False), (-1.1e-6, False)])
+def test_frequency_tolerance(offset, found):
+    freqs = np.array([1e4, 1e6, 2e6])
+    instrument = trim.ReplayInstrument({0: [1.0, 0.5, 0.25]}, freqs)
+    asked = 1e6 * (1 + offset)
+    assert trim.FREQUENCY_TOLERANCE == 1e-6
+    if found:
+        assert instrument.ratio(0, [asked, 2e6]).tolist() == [0.5, 0.25]
+    else:
+        with pytest.raises(trim.InputError, match=f"no point at {asked:.9g} Hz"):
+            instrument.ratio(0, [asked, 2e6])
+
+
+@pytest.mark.parametrize("name,missing", [
+    ("trim_sweep_no_1mhz.csv", "1000000 Hz"), ("trim_sweep_no_10khz.csv", "10000 Hz"),
+    ("trim_sweep_tenth_decade.csv", "10000 Hz, 1000000 Hz"),
+    ("trim_sweep_beyond_grid.csv", "1000000 Hz")])
+def test_sweep_without_the_measured_frequencies(name, missing):
+    instrument = trim.ReplayInstrument.from_csv(CASES / name)
+    with pytest.raises(trim.InputError, match=f"^{re.escape(str(CASES / name))}: no point at {missing} "):
+        trim.search(instrument)
+
+
+def test_sweep_near_its_frequencies():
+    near = trim.ReplayInstrument.from_csv(CASES / "trim_sweep_near_grid.csv")
+    assert trim.search(near).code == 14
+    assert near.ratio(14, [1e6])[0] == pytest.approx(butterworth4(1e6, 1e6), rel=1e-5)
+
+
+def test_byte_order_mark():
+    assert (CASES / "trim_sweep_bom.csv").read_bytes().startswith(b"\xef\xbb\xbf# generated")
+    marked = trim.ReplayInstrument.from_csv(CASES / "trim_sweep_bom.csv")
+    plain = trim.ReplayInstrument.from_csv(CASES / "trim_sweep.csv")
+    assert np.all(marked.freqs == plain.freqs)
+    assert all(np.all(marked.table[code] == plain.table[code]) for code in range(32))
+
+
+def test_inverse_ratio_is_rejected(tmp_path):
+    with pytest.raises(trim.InputError, match="ratio rises with frequency at every code"):
+        trim.ReplayInstrument.from_csv(CASES / "trim_sweep_inverse.csv")
+
+    # a single code that rises is a part's fault for the search to judge, not an inverse file
+    lines = (CASES / "trim_sweep_inverse.csv").read_text().splitlines()
+    plain = (CASES / "trim_sweep.csv").read_text().splitlines()
+    mixed = tmp_path / "mixed.csv"
+    mixed.write_text("\n".join(plain[:-5] + lines[-5:]) + "\n")
+    instrument = trim.ReplayInstrument.from_csv(mixed)
+    assert abs(instrument.table[31][-1]) > abs(instrument.table[31][0])
+    assert abs(instrument.table[30][-1]) < abs(instrument.table[30][0])
+
+
+def test_field_beyond_the_csv_limit():
+    with pytest.raises(trim.InputError, match=r"trim_sweep_long_field.csv:21: field larger than field limit"):
+        trim.ReplayInstrument.from_csv(CASES / "trim_sweep_long_field.csv")
+
+
+def test_sweep_that_is_not_utf8(tmp_path):
+    path = tmp_path / "sweep.csv"
+    path.write_bytes((CASES / "trim_sweep.csv").read_bytes().replace(b"3,1000,", b"3,1\xff00,", 1))
+    with pytest.raises(trim.InputError, match=f"^{re.escape(str(path))}: not UTF-8 text$"):
+        trim.ReplayInstrument.from_csv(path)
 
 
 def garble(tmp_path, edit):
@@ -226,8 +293,9 @@ def garble(tmp_path, edit):
 ], ids=["missing code", "missing point", "separator", "extra column", "text", "nan",
         "extra code", "no header", "empty"])
 def test_garbled_sweep_file(tmp_path, edit):
-    with pytest.raises(ValueError):
-        trim.ReplayInstrument.from_csv(garble(tmp_path, edit))
+    path = garble(tmp_path, edit)
+    with pytest.raises(trim.InputError, match=f"^{re.escape(str(path))}"):
+        trim.ReplayInstrument.from_csv(path)
 
 
 def test_missing_sweep_file(tmp_path):
@@ -237,8 +305,10 @@ def test_missing_sweep_file(tmp_path):
 
 def test_sweep_cases_match_their_generator(tmp_path):
     trim_sweeps.main(tmp_path)
-    for name, _, _ in trim_sweeps.CASES:
-        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+    for name, *_ in trim_sweeps.CASES:
+        assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name
+        first = (CASES / name).read_text(encoding="utf-8-sig").splitlines()[0]
+        assert first.startswith("# generated by tests/cases/trim_sweeps.py: "), name
 
 
 # DAC FAULTS
@@ -305,6 +375,7 @@ def test_cli_prints_the_code(tmp_path, name, code):
     assert lines[-1].startswith(f"trim code {code} ")
     assert lines[:-1] == log.read_text().splitlines()[:-1]
     assert len(lines) - 1 <= 13
+    assert log.read_text().splitlines()[-1].startswith(f"trim code {code}  a ")
 
 
 @pytest.mark.parametrize("name,reason", [("trim_sweep_pinned.csv", "pinned at code 31"),
@@ -322,6 +393,106 @@ def test_cli_missing_sweep(tmp_path):
     assert done.returncode == 2
     assert done.stdout == ""
     assert "absent.csv" in done.stderr
+    assert done.stderr == f"error: {tmp_path / 'absent.csv'}: No such file or directory\n"
+
+
+def failed(done, message):
+    """Exit 2 with exactly one line on stderr, and no verdict on stdout."""
+    assert done.returncode == 2, done
+    assert done.stderr.endswith("\n") and done.stderr.count("\n") == 1, done.stderr
+    assert done.stderr.startswith("error: ")
+    assert message in done.stderr, done.stderr
+    assert "trim code" not in done.stdout and "out of range" not in done.stdout
+
+
+@pytest.mark.parametrize("name,missing", [
+    ("trim_sweep_no_1mhz.csv", "1000000 Hz"), ("trim_sweep_no_10khz.csv", "10000 Hz"),
+    ("trim_sweep_tenth_decade.csv", "10000 Hz, 1000000 Hz"),
+    ("trim_sweep_beyond_grid.csv", "1000000 Hz")])
+def test_cli_missing_frequency(name, missing):
+    done = run_cli(CASES / name)
+    failed(done, f"error: {CASES / name}: no point at {missing} (within 1e-06 relative)")
+    assert done.stdout == ""
+
+
+def test_cli_missing_cutoff_option_frequency():
+    failed(run_cli(CASES / "trim_sweep.csv", "--cutoff", "1.2e6"),
+           f"{CASES / 'trim_sweep.csv'}: no point at 1200000 Hz ")
+
+
+@pytest.mark.parametrize("name", ["trim_sweep_near_grid.csv", "trim_sweep_bom.csv"])
+def test_cli_accepts(name):
+    done = run_cli(CASES / name)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines()[-1].startswith("trim code 14 ")
+    assert done.stderr == ""
+
+
+def test_cli_inverse_ratio():
+    failed(run_cli(CASES / "trim_sweep_inverse.csv"),
+           f"{CASES / 'trim_sweep_inverse.csv'}: ratio rises with frequency at every code")
+
+
+def test_cli_field_beyond_the_csv_limit():
+    failed(run_cli(CASES / "trim_sweep_long_field.csv"),
+           f"{CASES / 'trim_sweep_long_field.csv'}:21: field larger than field limit (131072)")
+
+
+# the log is opened before the search, so a log that cannot be written stops the run before any step
+@pytest.mark.parametrize("where", ["absent folder", "folder"])
+def test_cli_unwritable_log(tmp_path, where):
+    log = tmp_path / "absent" / "trim.log" if where == "absent folder" else tmp_path
+    done = run_cli(CASES / "trim_sweep.csv", "--log", log)
+    failed(done, f"error: {log}: ")
+    assert done.stdout == ""
+
+
+def test_cli_log_that_fails_while_written():
+    done = run_cli(CASES / "trim_sweep.csv", "--log", "/dev/full")
+    failed(done, "error: /dev/full: No space left on device")
+    assert done.stdout.splitlines()[0].startswith("code 31 ")
+
+
+def test_cli_log_never_overwrites_the_sweep(tmp_path):
+    sweep = tmp_path / "sweep.csv"
+    sweep.write_bytes((CASES / "trim_sweep.csv").read_bytes())
+    failed(run_cli(sweep, "--log", sweep), f"error: {sweep}: the log would overwrite the sweep")
+    assert sweep.read_bytes() == (CASES / "trim_sweep.csv").read_bytes()
+
+
+def test_cli_log_of_a_failed_run(tmp_path):
+    log = tmp_path / "trim.log"
+    log.write_text("stale log of an earlier part\n")
+    done = run_cli(CASES / "trim_sweep_no_1mhz.csv", "--log", log)
+    failed(done, "no point at 1000000 Hz")
+    assert log.read_text() == done.stderr
+
+
+def test_cli_unwritable_output():
+    with open("/dev/full", "w") as full:
+        done = subprocess.run([sys.executable, "-m", "bukaf.trim", str(CASES / "trim_sweep.csv")],
+                              cwd=ROOT, stdout=full, stderr=subprocess.PIPE, text=True, timeout=120)
+    assert done.returncode == 2
+    assert done.stderr == "error: standard output: No space left on device\n"
+
+
+def test_cli_other_input_failures(tmp_path):
+    failed(run_cli(tmp_path), f"error: {tmp_path}: Is a directory")
+
+    binary = tmp_path / "sweep.csv"
+    binary.write_bytes(b"code,frequency_hz,real,imag\n0,1e4,\xff\xfe,0\n")
+    failed(run_cli(binary), f"error: {binary}: not UTF-8 text")
+
+
+@pytest.mark.parametrize("args,message", [
+    (["--cutoff", "0"], "--cutoff 0 must be positive"),
+    (["--low", "2e6"], "--low 2e+06 and --cutoff 1e+06 must be positive, finite and in rising order"),
+    (["--cutoff", "nan"], "--cutoff nan"),
+    (["--cutoff", "abc"], "argument --cutoff: invalid float value: 'abc'")],
+    ids=["zero cutoff", "low above cutoff", "nan cutoff", "text cutoff"])
+def test_cli_bad_arguments(args, message):
+    failed(run_cli(CASES / "trim_sweep.csv", *args), message)
+    assert run_cli(*args).returncode == 2
 
 
 @pytest.mark.parametrize("edit", [lambda lines: lines[:-1], lambda lines: lines[:30] + ["3,1e4,abc,0"] + lines[31:]],
@@ -331,3 +502,4 @@ def test_cli_garbled_sweep(tmp_path, edit):
     assert done.returncode == 2
     assert "trim code" not in done.stdout
     assert done.stderr.startswith("error: ")
+    failed(done, f"error: {tmp_path / 'sweep.csv'}")

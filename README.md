@@ -133,13 +133,23 @@ Each analog testbench is a Python command under `benches/` that writes one ngspi
 
 ## Trim procedure
 
-`bukaf/trim.py` is the procedure that a tester runs. An instrument takes a code and frequencies and returns the complex ratio of the filter path (tbo) to the direct path (tbi). The ngspice instrument serves the benches, and a replay instrument reads a recorded sweep. The search bisects on the loss at 1 MHz against its value at 10 kHz for 3.01 dB, measures two more codes each side, and logs every step. It reports out of range a code pinned at 0 or 31, a target that no two neighbouring codes bracket, a DAC step of more than 10 % in cutoff next to the best code, or a best error beyond half a step. From a recorded sweep (columns code, frequency_hz, real, imag):
+`bukaf/trim.py` is the procedure that a tester runs. An instrument takes a code and frequencies and returns the complex ratio of the filter path (tbo) to the direct path (tbi). The ngspice instrument serves the benches, and a replay instrument reads a recorded sweep. The search bisects on the loss at 1 MHz against its value at 10 kHz for 3.01 dB, measures two more codes each side, and logs every step. It reports out of range a code pinned at 0 or 31, a target that no two neighbouring codes bracket, a DAC step of more than 10 % in cutoff next to the best code, or a best error beyond half a step. A recorded sweep is a UTF-8 CSV file (a byte order mark is accepted) with columns code, frequency_hz, real and imag for codes 0 to 31 on one frequency grid:
 
 ```
-python3 -m bukaf.trim SWEEP.csv [--log trim.log]
+python3 -m bukaf.trim SWEEP.csv [--log trim.log] [--cutoff 1e6] [--low 1e4]
 ```
 
-prints each step, then `trim code N` and exits 0, or `out of range: best code N` with the reason and exits 1. A missing or garbled sweep exits 2. The tests replay responses with known cutoffs (trimming to codes 7, 14 and 20), a DAC in reversed bit order, a pinned code and steps beyond the limit on either side. Their sweeps are written by `tests/cases/trim_sweeps.py`.
+| Exit | Output | Meaning |
+|---|---|---|
+| 0 | each step, then `trim code N` | trimmed |
+| 1 | each step, then `out of range: best code N` and the reason | the part cannot be trimmed |
+| 2 | one line `error: FILE: cause` on stderr, and no verdict | the run failed |
+
+The replay never interpolates. Each frequency that the search asks for (10 kHz and 1 MHz, or the values of `--low` and `--cutoff`) must be in the sweep within a relative tolerance of 1e-6. That tolerance moves the loss at the cutoff by less than 2e-5 dB, far below a half step (0.1 dB or more), and it admits any frequency written to seven significant digits. A sweep without one of them fails and names the missing frequency, because a loss read between grid points can move the code by several steps.
+
+Exit 2 covers every failure that is not a verdict: a missing, unreadable or garbled sweep (including a field beyond the csv module's limit), a missing frequency, a ratio that rises with frequency at every code (a file that holds direct over filter), a bad option, and a log or output that cannot be written. The log is opened before the search, so a log path that cannot be written stops the run before the first step, and a verdict is printed only once its log is written. A failed run leaves its error line in the log, and a log path that names the sweep itself is refused.
+
+The tests replay responses with known cutoffs (trimming to codes 7, 14 and 20), a DAC in reversed bit order, a pinned code and steps beyond the limit on either side. Their failure cases are sweeps that miss 10 kHz or 1 MHz or lie just beyond the tolerance, a sweep with a byte order mark, an inverted ratio, an overlong field and logs that cannot be written. The sweeps are written by `tests/cases/trim_sweeps.py`.
 
 ## Trim register benches and flow
 
