@@ -8,7 +8,7 @@ from benches import response
 ROOT = bench.ROOT
 MODEL_SOURCE = ROOT / "model" / "bukaf.va"
 MODEL_OSDI = ROOT / "build" / "model" / "bukaf.osdi"
-W_REPLICA = 20e-6
+W_REPLICA = 18.75e-6
 DV_UNITS = 9
 SECTIONS = ("biquad_lq", "biquad_hq")
 PAIRS = {"in": ("inp", "inm"), "n1": ("n1p", "n1m"), "out": ("outp", "outm")}

@@ -1,6 +1,6 @@
 * BUKAF gmb lock, 5-bit trim DAC and bias
 * Two replica inputs with their wells dV apart around vcm run at the current difference that
-* the DAC sets, so the net gmb of every cell is (75u/20u) (34 + code) / (9 R) times x/sinh(x),
+* the DAC sets, so the net gmb of every cell is (16/4) (34 + code) / (9 R) times x/sinh(x),
 * whatever iref, the supply or the forward bias. Every mirror branch that enters that ratio
 * has its drain at wa. vbp_rep is joined to vbp one level up, so that a testbench can open
 * the lock there.
@@ -53,20 +53,20 @@ xrzq gp gz vss rhigh w=0.5u l=200u
 xccq gz q cap_cmim w=25u l=25u
 
 * DV RESISTOR
-* 2 x 304 kOhm, centred on vcm itself, so the wells sit around vcm whatever the offsets of
-* the loops; dV is 0.127 V at tt and x = (gmb/ID) dV/2 is 0.40
-xrdvb wb vcm vss rppd w=0.5u l=579u
-xrdva vcm wa vss rppd w=0.5u l=579u
+* 2 x 324 kOhm, centred on vcm itself, so the wells sit around vcm whatever the offsets of
+* the loops; 16/15 of the 75/20 design, since the replica is 4 of the cells' 16 fingers
+xrdvb wb vcm vss rppd w=0.5u l=617.6u
+xrdva vcm wa vss rppd w=0.5u l=617.6u
 
 * REPLICA PAIR
-* 20u each (4 x 5u, L 0.5u) at the cells' density, 3.1 uA for the pair at tt and code 14
-xmra x vbp_rep vdd wa sg13_lv_pmos w=20u l=0.5u ng=4
-xmrb y vbp_rep vdd wb sg13_lv_pmos w=20u l=0.5u ng=4
+* 4 fingers of the cells' 4.6875u (L 0.5u) at their density, 2.9 uA for the pair at tt and code 14
+xmra x vbp_rep vdd wa sg13_lv_pmos w=18.75u l=0.5u ng=4
+xmrb y vbp_rep vdd wb sg13_lv_pmos w=18.75u l=0.5u ng=4
 
 * REPLICA DUMMIES
 * cross-coupled as in gm_cell, so the lock holds the net gmb of input less dummy
-xmda y vdd vdd wa sg13_lv_pmos w=20u l=0.5u ng=4
-xmdb x vdd vdd wb sg13_lv_pmos w=20u l=0.5u ng=4
+xmda y vdd vdd wa sg13_lv_pmos w=18.75u l=0.5u ng=4
+xmdb x vdd vdd wb sg13_lv_pmos w=18.75u l=0.5u ng=4
 
 * B MIRROR
 * copies the current of y into x; its loop holds y at wa, so both halves see one drain voltage

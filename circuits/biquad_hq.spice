@@ -4,18 +4,19 @@
 .subckt biquad_hq inp inm outp outm vbp vngm vcm vdd vss
 
 * TRANSCONDUCTORS
-xgin inp inm n1p n1m ng1 vbp vdd vss gm_cell wf=5.36u  ; 7 % wider, for the gain lost in output conductance
-xgdamp n1m n1p n1p n1m ng1 vbp vdd vss gm_cell wf=3.53u  ; 71 % of a cell, since the output conductance of the cells also damps
-xgloop outm outp n1p n1m ng1 vbp vdd vss gm_cell
-xgint n1p n1m outp outm ng2 vbp vdd vss gm_cell
+xgin inp inm n1p n1m ng1 vbp vdd vss gm_cell fingers=16
+xgdamp n1m n1p n1p n1m ng1 vbp vdd vss gm_cell fingers=12
+xgloop outm outp n1p n1m ng1 vbp vdd vss gm_cell fingers=16
+xgint n1p n1m outp outm ng2 vbp vdd vss gm_cell fingers=16
 
 * COMMON-MODE LOOPS
-xcm1 n1p n1m ng1 vngm vcm vbp vdd vss cm_slave wcb=34u  ; six load gates, 1.7 pF, against 3.5 pF of bridges
-xcm2 outp outm ng2 vngm vcm vbp vdd vss cm_slave wcb=28u  ; two load gates, 0.6 pF; the larger ratio is for the phase margin of this loop
+xcm1 n1p n1m ng1 vngm vcm vbp vdd vss cm_slave
+xcm2 outp outm ng2 vngm vcm vbp vdd vss cm_slave
 
 * CAPACITORS
-* each is the total less the cell, bridge and wire capacitance, drawn as arrays of one
-* 6.605 um unit (66.5 fF with its edge), so C1/C2 is the ratio of counts 63/32
+* one array of 66.5 fF cap_cmim units a node pair, C1 and C2 on vss and the bridges on the
+* load gate, so that every ratio is a ratio of counts
+* UNITS, typed out by scripts/cap_units.py
 xc1p1 n1p vss cap_cmim w=6.605u l=6.605u
 xc1p2 n1p vss cap_cmim w=6.605u l=6.605u
 xc1p3 n1p vss cap_cmim w=6.605u l=6.605u
@@ -79,7 +80,9 @@ xc1p60 n1p vss cap_cmim w=6.605u l=6.605u
 xc1p61 n1p vss cap_cmim w=6.605u l=6.605u
 xc1p62 n1p vss cap_cmim w=6.605u l=6.605u
 xc1p63 n1p vss cap_cmim w=6.605u l=6.605u
-
+xc1p64 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p65 n1p vss cap_cmim w=6.605u l=6.605u
+xc1p66 n1p vss cap_cmim w=6.605u l=6.605u
 xc1m1 n1m vss cap_cmim w=6.605u l=6.605u
 xc1m2 n1m vss cap_cmim w=6.605u l=6.605u
 xc1m3 n1m vss cap_cmim w=6.605u l=6.605u
@@ -143,7 +146,61 @@ xc1m60 n1m vss cap_cmim w=6.605u l=6.605u
 xc1m61 n1m vss cap_cmim w=6.605u l=6.605u
 xc1m62 n1m vss cap_cmim w=6.605u l=6.605u
 xc1m63 n1m vss cap_cmim w=6.605u l=6.605u
-
+xc1m64 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m65 n1m vss cap_cmim w=6.605u l=6.605u
+xc1m66 n1m vss cap_cmim w=6.605u l=6.605u
+xb1p1 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p2 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p3 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p4 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p5 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p6 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p7 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p8 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p9 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p10 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p11 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p12 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p13 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p14 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p15 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p16 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p17 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p18 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p19 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p20 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p21 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p22 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p23 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p24 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p25 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1p26 n1p ng1 cap_cmim w=6.605u l=6.605u
+xb1m1 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m2 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m3 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m4 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m5 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m6 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m7 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m8 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m9 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m10 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m11 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m12 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m13 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m14 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m15 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m16 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m17 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m18 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m19 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m20 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m21 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m22 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m23 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m24 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m25 n1m ng1 cap_cmim w=6.605u l=6.605u
+xb1m26 n1m ng1 cap_cmim w=6.605u l=6.605u
 xc2p1 outp vss cap_cmim w=6.605u l=6.605u
 xc2p2 outp vss cap_cmim w=6.605u l=6.605u
 xc2p3 outp vss cap_cmim w=6.605u l=6.605u
@@ -173,10 +230,6 @@ xc2p26 outp vss cap_cmim w=6.605u l=6.605u
 xc2p27 outp vss cap_cmim w=6.605u l=6.605u
 xc2p28 outp vss cap_cmim w=6.605u l=6.605u
 xc2p29 outp vss cap_cmim w=6.605u l=6.605u
-xc2p30 outp vss cap_cmim w=6.605u l=6.605u
-xc2p31 outp vss cap_cmim w=6.605u l=6.605u
-xc2p32 outp vss cap_cmim w=6.605u l=6.605u
-
 xc2m1 outm vss cap_cmim w=6.605u l=6.605u
 xc2m2 outm vss cap_cmim w=6.605u l=6.605u
 xc2m3 outm vss cap_cmim w=6.605u l=6.605u
@@ -206,7 +259,49 @@ xc2m26 outm vss cap_cmim w=6.605u l=6.605u
 xc2m27 outm vss cap_cmim w=6.605u l=6.605u
 xc2m28 outm vss cap_cmim w=6.605u l=6.605u
 xc2m29 outm vss cap_cmim w=6.605u l=6.605u
-xc2m30 outm vss cap_cmim w=6.605u l=6.605u
-xc2m31 outm vss cap_cmim w=6.605u l=6.605u
-xc2m32 outm vss cap_cmim w=6.605u l=6.605u
+xb2p1 outp ng2 cap_cmim w=6.605u l=6.605u
+xb2p2 outp ng2 cap_cmim w=6.605u l=6.605u
+xb2p3 outp ng2 cap_cmim w=6.605u l=6.605u
+xb2p4 outp ng2 cap_cmim w=6.605u l=6.605u
+xb2p5 outp ng2 cap_cmim w=6.605u l=6.605u
+xb2p6 outp ng2 cap_cmim w=6.605u l=6.605u
+xb2p7 outp ng2 cap_cmim w=6.605u l=6.605u
+xb2p8 outp ng2 cap_cmim w=6.605u l=6.605u
+xb2p9 outp ng2 cap_cmim w=6.605u l=6.605u
+xb2p10 outp ng2 cap_cmim w=6.605u l=6.605u
+xb2p11 outp ng2 cap_cmim w=6.605u l=6.605u
+xb2p12 outp ng2 cap_cmim w=6.605u l=6.605u
+xb2p13 outp ng2 cap_cmim w=6.605u l=6.605u
+xb2p14 outp ng2 cap_cmim w=6.605u l=6.605u
+xb2p15 outp ng2 cap_cmim w=6.605u l=6.605u
+xb2p16 outp ng2 cap_cmim w=6.605u l=6.605u
+xb2p17 outp ng2 cap_cmim w=6.605u l=6.605u
+xb2p18 outp ng2 cap_cmim w=6.605u l=6.605u
+xb2m1 outm ng2 cap_cmim w=6.605u l=6.605u
+xb2m2 outm ng2 cap_cmim w=6.605u l=6.605u
+xb2m3 outm ng2 cap_cmim w=6.605u l=6.605u
+xb2m4 outm ng2 cap_cmim w=6.605u l=6.605u
+xb2m5 outm ng2 cap_cmim w=6.605u l=6.605u
+xb2m6 outm ng2 cap_cmim w=6.605u l=6.605u
+xb2m7 outm ng2 cap_cmim w=6.605u l=6.605u
+xb2m8 outm ng2 cap_cmim w=6.605u l=6.605u
+xb2m9 outm ng2 cap_cmim w=6.605u l=6.605u
+xb2m10 outm ng2 cap_cmim w=6.605u l=6.605u
+xb2m11 outm ng2 cap_cmim w=6.605u l=6.605u
+xb2m12 outm ng2 cap_cmim w=6.605u l=6.605u
+xb2m13 outm ng2 cap_cmim w=6.605u l=6.605u
+xb2m14 outm ng2 cap_cmim w=6.605u l=6.605u
+xb2m15 outm ng2 cap_cmim w=6.605u l=6.605u
+xb2m16 outm ng2 cap_cmim w=6.605u l=6.605u
+xb2m17 outm ng2 cap_cmim w=6.605u l=6.605u
+xb2m18 outm ng2 cap_cmim w=6.605u l=6.605u
+* END OF UNITS
+
+* WIRE LOADS
+* estimate until drawn
+xwn1p n1p vss cparasitic c=20f
+xwn1m n1m vss cparasitic c=20f
+xwop outp vss cparasitic c=20f
+xwom outm vss cparasitic c=20f
+
 .ends biquad_hq

@@ -5,7 +5,7 @@
 .subckt cmfb_master vcm vngm vngm_rep vbp vbt vdd vss
 
 * REPLICA HALF CELL
-* gm_cell at 1/8 scale (2 fingers of 4.69u against 15 of 5u), 0.65 uA
+* gm_cell at 1/8 scale (2 of its 16 fingers of 4.6875u), 0.65 uA
 xmi om vbp vdd vcm sg13_lv_pmos w=9.375u l=0.5u ng=2
 xmd om vdd vdd vcm sg13_lv_pmos w=9.375u l=0.5u ng=2
 xml om vngm_rep sm vss sg13_lv_nmos w=6.1u l=2u ng=2

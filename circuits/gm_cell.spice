@@ -1,11 +1,12 @@
 * BUKAF bulk-driven pseudo-differential transconductor
 * The cell has no common-mode control of its own. Every cell on a node pair shares ng, which the
-* pair's cm_slave drives. Every device scales with the input width (fingers x wf).
+* pair's cm_slave drives. Every device scales with the finger count at one finger width, so that
+* the cells of a section are ratioed by count alone.
 
-.subckt gm_cell inp inm outp outm ng vbp vdd vss fingers=15 wf=5u
+.subckt gm_cell inp inm outp outm ng vbp vdd vss fingers=16 wf=4.6875u
 
 * INPUT PAIR
-xmip outm vbp vdd inp sg13_lv_pmos w={wf*fingers} l=0.5u ng={fingers}  ; 0.07 uA/um: 5.2 uA and gmb 33 uS at 15 x 5u
+xmip outm vbp vdd inp sg13_lv_pmos w={wf*fingers} l=0.5u ng={fingers}  ; 0.07 uA/um: 5.2 uA and gmb 33 uS at 16 x 4.6875u
 xmim outp vbp vdd inm sg13_lv_pmos w={wf*fingers} l=0.5u ng={fingers}
 
 * DUMMIES

@@ -12,7 +12,7 @@ module bukaf(inp, inm, outp, outm, vdd, vss);
     parameter integer code = 14 from [0:31];
     parameter real dv_units = 9 from (0:inf);  // dV current in DAC units
     parameter real r_dv = 607e3 from (0:inf);
-    parameter real w_replica = 20e-6 from (0:inf);
+    parameter real w_replica = 18.75e-6 from (0:inf);
 
     // CELL LAW AND POLE
     parameter real tau = 0 from [0:inf);
