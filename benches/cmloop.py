@@ -8,7 +8,8 @@ SWEEP = "dec 20 10 1g"
 CODES = (0, 31)
 
 # Each loop is opened between its driver and its loads, in copies of the level files: the gmb
-# lock at vbp, the master at vngm, and the slave of each node of both biquads at its load gate.
+# lock at vbp, the master at vngm, and the slave of each node of both biquads at its load gate,
+# in the flat extraction for a drawn biquad.
 SLAVE_PORTS = " ng1 ng1_drv ng2 ng2_drv"
 
 
@@ -82,11 +83,16 @@ LOOPS = {name: (f"v.xdut.vp{name}", f"i.xdut.ip{name}", f"xdut.{node}_drv", f"xd
 
 def run(corner):
     edits = dict(EDITS)
-    if "biquad_hq" in bench.defined_subcircuits(corner.netlist):
+    drawn = [section for section in ("biquad_lq", "biquad_hq")
+             if section in bench.defined_subcircuits(corner.netlist)]
+    if drawn:
+        text = corner.netlist.read_text()
+        for section in drawn:
+            text = open_flat_slaves(text, section)
+            del edits[section]
         probed = corner.directory / "netlist_probe.spice"
-        probed.write_text(open_flat_slaves(corner.netlist.read_text(), "biquad_hq"))
+        probed.write_text(text)
         corner = dataclasses.replace(corner, netlist=probed)
-        del edits["biquad_hq"]
     levels = bench.probed_levels(corner, edits)
     session = bench.open_session(corner, bench.deck(corner, "cmloop", levels=levels))
     result = bench.trim(session, corner)

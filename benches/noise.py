@@ -10,15 +10,14 @@ def run(corner):
     result = bench.trim(session, corner)
     bench.mission_mode(session, corner, result.code)
 
-    # INPUT DEVICE BIAS of one transconductor of the schematic section, for the noise budget
+    # INPUT DEVICE BIAS of a schematic cell at the macro's bias, for the noise budget
     plot = session.run("op")
-    device = "@n.xdut.xlq.xgint.xmip.nsg13_lv_pmos"
-    gmb = abs(float(session.evaluate(f"{device}[gmb]", plot)[0]))
-    current = abs(float(session.evaluate(f"{device}[ids]", plot)[0]))
+    bias = bench.probe_bias(session, plot)
+    session.destroy(plot)
+    _, gmb, current = bench.cell_probe(session, corner, *bias)
     bench.report("input_gmb_us", gmb * 1e6)
     bench.report("input_current_ua", current * 1e6)
     bench.report("input_gmb_per_id", gmb / current)
-    session.destroy(plot)
 
     # NOISE of the differential output, the source resistors included
     plot = session.run(f"noise v(outp,outm) vinp dec 40 {BAND[0]:.6g} {1.2 * BAND[1]:.6g}")

@@ -201,6 +201,54 @@ def main(body):
         sys.exit(1)
 
 
+# CELL PROBE
+# A drawn section is flat in its extraction, so no device of it can be read by name. The probe is
+# a schematic gm_cell in a deck of its own, with its wells and outputs held at the common mode of
+# a node pair and its gate on the macro's vbp, read after an operating point of the macro.
+CELL_PROBE_TITLE = "* BUKAF cell probe"
+
+
+def cell_probe_deck(corner):
+    return [CELL_PROBE_TITLE,
+            f".include {corner.header}",
+            f".include {corner.netlist}",
+            *[f".include {level}" for level in block_files(corner)],
+            f"vpdd pdd 0 dc {TRIM_VDD}",
+            "vpbp pbp 0 dc 0",
+            "vpnode pnode 0 dc 0",
+            "xprobe pnode pnode pnode pnode 0 pbp pdd 0 gm_cell",
+            ".end"]
+
+
+def cell_probe(session, corner, vdd, vbp, node):
+    """(net gmb, input gmb, input current) of the probe cell at this bias and the session's
+    temperature; the session's own circuit is current again afterwards."""
+    macro, temperature = session.title, session.temperature
+    if session.loaded(CELL_PROBE_TITLE):
+        session.select(CELL_PROBE_TITLE)
+    else:
+        session.load(cell_probe_deck(corner))
+    session.alter("vpdd", vdd)
+    session.alter("vpbp", vbp)
+    session.alter("vpnode", node)
+    session.set_temperature(temperature)
+    plot = session.run("op")
+    device = "@n.xprobe.{}.nsg13_lv_pmos[{}]"
+    gmb = abs(float(session.evaluate(device.format("xmip", "gmb"), plot)[0]))
+    dummy = abs(float(session.evaluate(device.format("xmdp", "gmb"), plot)[0]))
+    current = abs(float(session.evaluate(device.format("xmip", "ids"), plot)[0]))
+    session.destroy(plot)
+    session.select(macro)
+    return gmb - dummy, gmb, current
+
+
+def probe_bias(session, plot):
+    """vdd, vbp and the common mode of the pair between the sections, from a macro plot."""
+    def read(node):
+        return float(np.real(session.evaluate(f"v({node})", plot)[0]))
+    return read("vdd"), read("xdut.vbp"), (read("xdut.midp") + read("xdut.midm")) / 2
+
+
 # LOOP PROBES
 def probed_levels(corner, edits):
     """Copies of the level files with some nets split, for loop-gain probes.

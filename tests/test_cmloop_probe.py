@@ -34,3 +34,12 @@ def test_no_driver_found_fails():
         open_flat_slaves(without, "biquad_hq")
     with pytest.raises(RuntimeError):
         open_flat_slaves(FLAT, "biquad_lq")
+
+
+def test_both_sections_of_one_netlist_open_apart():
+    text = FLAT.replace("biquad_hq", "biquad_lq") + FLAT
+    opened = open_flat_slaves(open_flat_slaves(text, "biquad_lq"), "biquad_hq").splitlines()
+    headers = [line for line in opened if line.startswith(".subckt")]
+    assert all(line.endswith(" vss ng1 ng1_drv ng2 ng2_drv") for line in headers) and len(headers) == 2
+    assert sum(line.startswith("X1 ng1_drv xcm1_sense") for line in opened) == 2
+    assert sum(line.startswith("X8 ng1 outp") for line in opened) == 2
