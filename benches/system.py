@@ -7,7 +7,7 @@ import numpy as np
 from bukaf import bench, measure
 
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SCLK_PERIOD = 10e-6  # 100 kHz
+SCLK_PERIOD = 1e-6  # the port's fastest clock, 1 MHz
 EDGE = 20e-9
 RAMP = 10e-6
 RESET = 12e-6  # held low while vdd ramps

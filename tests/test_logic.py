@@ -88,6 +88,30 @@ def test_simulator_crash_fails(tmp_path):
         simulate(image, tmp_path / "counts.log")
 
 
+# BENCH ON REGISTERS THAT BREAK THE LOADING RULES
+
+def bench_on(register, tmp_path, monkeypatch):
+    sources, options, libraries = logic_bench.NETLISTS["rtl"]
+    monkeypatch.setitem(logic_bench.NETLISTS, "rtl", ([CASES / register], options, libraries))
+    output = logic_bench.run("trim_reg_bench", "rtl", tmp_path)
+    failed = [line for line in output.splitlines() if line.startswith("FAIL")]
+    assert count(output, "failures") == len(failed)
+    return failed
+
+
+def test_bench_catches_a_swallowed_first_edge(tmp_path, monkeypatch):
+    failed = bench_on("logic_trim_reg_late_release.sv", tmp_path, monkeypatch)
+    for release in ("500 ns", "100 ns"):
+        assert any(f"rst_n released {release} after sclk, held word: test_en, code = 0" in line
+                   for line in failed)
+
+
+def test_bench_catches_loads_of_whole_words_only(tmp_path, monkeypatch):
+    failed = bench_on("logic_trim_reg_whole_words.sv", tmp_path, monkeypatch)
+    for word in ("short word 00011 after 110101", "short word 11111 after 001010", "long word 1011001:"):
+        assert any(word in line for line in failed), word
+
+
 # COMMAND BENCH
 
 def test_bench_without_gate_netlist_fails(tmp_path, monkeypatch, capsys):

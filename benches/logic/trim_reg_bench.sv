@@ -6,6 +6,9 @@ module trim_reg_bench;
   localparam real SCLK_PERIOD = 1000.0;   // 1 MHz, the fastest the port allows
   localparam real DRIVE_DELAY = 20.0;     // sdi moves this long after the falling sclk edge
   localparam real SAMPLE_LEAD = 10.0;     // sdo is read this long before the rising sclk edge
+  localparam real SLE_WIDTH = 250.0;      // shortest sle pulse
+  localparam real RECOVERY = 500.0;       // rst_n release to the first rising sclk, least
+  localparam real REMOVAL = 100.0;        // rising sclk in reset to rst_n release, least
   localparam logic [5:0] RESET_WORD = {1'b0, 5'd14};
   localparam int RESET_CUTOFF_HZ = 1_000_000;
   localparam int RANDOM_WORDS = 200;
@@ -108,6 +111,11 @@ module trim_reg_bench;
       shift_bit(word[position], $sformatf("word %b bit %0d", word, position));
   endtask
 
+  task automatic shift_bits(input logic [6:0] bits, input int length, input string what);
+    for (int position = length - 1; position >= 0; position--)
+      shift_bit(bits[position], $sformatf("%s bit %0d", what, position));
+  endtask
+
   task automatic load(input string what);
     #(DRIVE_DELAY);
     check_outputs(expected_held, {what, " before sle"});
@@ -121,6 +129,20 @@ module trim_reg_bench;
     check_outputs(expected_held, {what, " after sle"});
     #(SCLK_PERIOD / 4) sle = 1'b0;
     #(SCLK_PERIOD / 2);
+  endtask
+
+  // LOAD WITH SCLK RUNNING
+  // Called at a falling sclk edge alongside the next shift, so that sle rises the given
+  // time into the low phase and the clock keeps its full rate.
+  task automatic pulse_sle(input real delay, input string what);
+    #(delay);
+    outputs_may_move = 1'b1;
+    sle = 1'b1;
+    expected_held = expected_shift;
+    #(SLE_WIDTH / 2);
+    outputs_may_move = 1'b0;
+    check_outputs(expected_held, {what, " after sle"});
+    #(SLE_WIDTH / 2) sle = 1'b0;
   endtask
 
   task automatic check_reset_state(input string what);
@@ -158,6 +180,36 @@ module trim_reg_bench;
     #(SCLK_PERIOD / 2) rst_n = 1'b1;
     #(SCLK_PERIOD / 2);
     check_reset_state("reset released");
+  endtask
+
+  // RESET RELEASED NEAR THE FIRST WORD
+  // Starts at a falling sclk edge. sclk keeps running through reset with sdi high, rst_n is
+  // released the given time after the last rising edge in reset, and the word starts at the
+  // next rising edge.
+  task automatic reset_before_word(input real release_delay, input logic [5:0] word);
+    string what = $sformatf("word %b, rst_n released %0.0f ns after sclk", word, release_delay);
+
+    #(DRIVE_DELAY);
+    outputs_may_move = 1'b1;
+    rst_n = 1'b0;
+    sdi = 1'b1;
+    expected_shift = RESET_WORD;
+    expected_held = RESET_WORD;
+    #(SCLK_PERIOD / 4);
+    outputs_may_move = 1'b0;
+    check_reset_state({what, ", in reset"});
+
+    #(SCLK_PERIOD / 4 - DRIVE_DELAY) sclk = 1'b1;
+    #(SCLK_PERIOD / 2) sclk = 1'b0;
+    #(SCLK_PERIOD / 2) sclk = 1'b1;
+    #(release_delay) rst_n = 1'b1;
+    #(SCLK_PERIOD / 2 - release_delay);
+    check_reset_state({what, ", released"});
+    sclk = 1'b0;
+
+    shift_word(word);
+    load(what);
+    check_outputs(word, {what, ", held word"});
   endtask
 
   // SEQUENCE
@@ -200,6 +252,46 @@ module trim_reg_bench;
     load("sle after reset");
     shift_word(6'b011011);
     load("word 011011 after reset");
+
+    // SHORT AND LONG WORDS
+    // sle loads the last six bits shifted, so a short word takes its test_en from the word
+    // before and a long word loses its first bit.
+    shift_word(6'b110101);
+    load("word 110101");
+    shift_bits(7'b0000011, 5, "short word 00011");
+    load("short word 00011");
+    check_outputs(6'b100011, "short word 00011 after 110101");
+    shift_word(6'b001010);
+    load("word 001010");
+    shift_bits(7'b0011111, 5, "short word 11111");
+    load("short word 11111");
+    check_outputs(6'b011111, "short word 11111 after 001010");
+    shift_bits(7'b1011001, 7, "long word 1011001");
+    load("long word 1011001");
+    check_outputs(6'b011001, "long word 1011001");
+    shift_bits(7'b0100110, 7, "long word 0100110");
+    load("long word 0100110");
+    check_outputs(6'b100110, "long word 0100110");
+
+    // LOADS WITH SCLK RUNNING
+    // sle rises at the falling sclk edge, the earliest, and SLE_WIDTH before the next rising
+    // edge, the latest, while the next word is shifted at the full rate.
+    shift_word(6'b101100);
+    fork
+      pulse_sle(0.0, "word 101100, sle at the falling sclk edge");
+      shift_word(6'b010011);
+    join
+    check_outputs(6'b101100, "word 101100, sle at the falling sclk edge");
+    fork
+      pulse_sle(SCLK_PERIOD / 2 - SLE_WIDTH, "word 010011, sle ending at the rising sclk edge");
+      shift_word(6'b110010);
+    join
+    check_outputs(6'b010011, "word 010011, sle ending at the rising sclk edge");
+    load("word 110010");
+
+    // RESET RELEASED NEAR THE FIRST WORD
+    reset_before_word(SCLK_PERIOD - RECOVERY, 6'b110110);
+    reset_before_word(REMOVAL, 6'b101001);
 
     // TWO WORDS BETWEEN LOADS
     shift_word(6'b111111);
