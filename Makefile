@@ -5,6 +5,7 @@ include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
 include mk/datasheet.mk
+include mk/rejection.mk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3

@@ -148,7 +148,7 @@ def blocks(corner):
             pair = next((key for key, nodes in PAIRS.items() if tuple(nets[:2]) == nodes), None)
             if pair is None:
                 raise ValueError(f"{section}.{name} sits on no node pair: {nets[:2]}")
-            slaves.setdefault(pair, []).append(params.get("wcb"))
+            slaves[pair] = slaves.get(pair, 0) + 1
         # a drawn section's cells are sized from its own input fingers
         sizes = fit.flat_cell_sizes(body) if flat else fit.cell_sizes(roles_body, cell_header)
         sections[section] = {"header": header, "body": body, "flat": flat, "slaves": slaves,
@@ -164,12 +164,9 @@ def blocks(corner):
     standard = fit.cell_size(defaults["wf"], defaults["fingers"])
     sizes = sorted({standard} | {size for section in sections.values()
                                  for size in section["sizes"].values()})
-    slave_widths = sorted({wcb for section in sections.values() if not section["flat"]
-                           for group in section["slaves"].values() for wcb in group}, key=str)
     return {"sections": sections, "core": (core_header, core_body), "buffers": buffers,
             "cell": (cell_header, cell_body), "slave": (slave_header, slave_body),
-            "standard": standard, "size_prefix": {size: str(index) for index, size in enumerate(sizes)},
-            "slave_prefix": {wcb: f"slave{index}" for index, wcb in enumerate(slave_widths)}}
+            "standard": standard, "size_prefix": {size: str(index) for index, size in enumerate(sizes)}}
 
 
 def cell_deck(corner, structure):
@@ -200,8 +197,7 @@ def cell_deck(corner, structure):
               "vlawom lawom vnode dc 0",
               "xlaw lawip lawim lawop lawom vngm vbp vdd 0 gm_cell"]
     lines += ["", "* SLAVES"]
-    for wcb, prefix in structure["slave_prefix"].items():
-        lines += _slave(prefix, "cm_slave", f"wcb={wcb}" if wcb else "")
+    lines += _slave("slave", "cm_slave")
     lines += _slave("slavebare", "cm_slave_bare")
     lines += ["", "* TEST BUFFER, mission mode"]
     lines += _buffer("buffer")
@@ -227,7 +223,7 @@ def measure_cells(session, corner, structure, bias, temperature):
     session.set_temperature(temperature)
     sweep = f"ac dec 10 {POLE_BAND[0]:.6g} {POLE_BAND[1]:.6g}"
     cells = [f"{kind}{index}" for index in structure["size_prefix"].values() for kind in ("cell", "bare")]
-    one_ports = ["buffer", "slavebare"] + list(structure["slave_prefix"].values())
+    one_ports = ["buffer", "slavebare", "slave"]
 
     # INPUTS DRIVEN: forward transconductance and input admittance
     for prefix in cells + one_ports:
@@ -332,9 +328,8 @@ def parameters(session, corner, code, temperature, structure=None):
             params[f"w_{name}"] = width
             params[f"lock_{name}"] = cell["gm"] / fit.ideal_gm(code, bias["r_dv"], width, W_REPLICA, DV_UNITS)
             params[f"gain_{name}"] = cell["gm"] / cell["gds"]
-        slaves = {pair: [shunt["slavebare" if info["flat"] else structure["slave_prefix"][wcb]]
-                         for wcb in group]
-                  for pair, group in info["slaves"].items()}
+        slaves = {pair: [shunt["slavebare" if info["flat"] else "slave"]] * count
+                  for pair, count in info["slaves"].items()}
         section_nodes = fit.node_capacitance(
             {role: (cell["input"], cell["output"]) for role, cell in cells.items()},
             {pair: passives.get(f"{section}_{pair}", 0.0) for pair in PAIRS}, slaves)

@@ -90,12 +90,13 @@ def block_files(corner, extra=()):
 
 
 def deck(corner, title, levels=None, top="bukaf_core", extra=(), tone=None, supply_ramp=None,
-         pins=True):
+         pins=True, input_cm=None):
     """Lines of a deck: models, cells, the macro with its pins driven, loads and the input.
 
     tone = (amplitude_each_side, frequency) adds a differential sine for transients;
     supply_ramp = (seconds, final_volts) ramps vdd from 0 in transients, while the
-    operating point and AC analyses keep 0.6 V."""
+    operating point and AC analyses keep 0.6 V; input_cm holds the input common mode at
+    that voltage from the source vcm_in instead of v(vdd)/2."""
     lines = [f"* BUKAF {title} testbench",
              f".include {corner.header}",
              f".include {corner.netlist}"]
@@ -122,7 +123,7 @@ def deck(corner, title, levels=None, top="bukaf_core", extra=(), tone=None, supp
     lines += [
         "",
         "* INPUT at vdd/2 through 10 kOhm a side",
-        "bcm cm 0 v = v(vdd)/2",
+        "bcm cm 0 v = v(vdd)/2" if input_cm is None else f"vcm_in cm 0 dc {input_cm:.6g}",
         "vinp sp cm dc 0 ac 0.5" + (f" sin(0 {tone[0]} {tone[1]})" if tone else ""),
         "vinm sm cm dc 0 ac 0.5 180" + (f" sin(0 {-tone[0]} {tone[1]})" if tone else ""),
         f"rsp sp inp {INPUT_RESISTANCE}",

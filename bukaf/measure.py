@@ -290,3 +290,32 @@ def worst(values, larger_is_worse=True):
     pick = max if larger_is_worse else min
     name = pick(checked, key=checked.get)
     return name, checked[name]
+
+
+# REJECTION
+def peak_gain_db(freqs, response, f1, f2):
+    """Highest gain of a response between f1 and f2, as (frequency, dB).
+
+    The sweep's own points inside the band are read, and the band edges by interpolation."""
+    f, h = _pair(freqs, "freqs", response, "response", positive=True, complex_ok=True)
+    f1 = _scalar(f1, "f1")
+    f2 = _scalar(f2, "f2")
+    if not f[0] <= f1 < f2 <= f[-1]:
+        raise ValueError(f"band {f1}..{f2} Hz is not inside the sweep {f[0]}..{f[-1]} Hz")
+    inside = (f > f1) & (f < f2)
+    grid = np.concatenate(([f1], f[inside], [f2]))
+    gains = np.interp(np.log10(grid), np.log10(f), _db(np.abs(h)))
+    index = int(np.argmax(gains))
+    return float(grid[index]), float(gains[index])
+
+
+def rejection_db(freqs, reference, response, f):
+    """How far a response lies below a reference response at f, in dB (positive when below)."""
+    return gain_db_at(freqs, reference, f) - gain_db_at(freqs, response, f)
+
+
+def sample_summary(values, larger_is_worse=True):
+    """(median, worst) of one figure over mismatch samples."""
+    samples = _vector(values, "samples")
+    worst_value = samples.max() if larger_is_worse else samples.min()
+    return float(np.median(samples)), float(worst_value)

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from benches import rejection
 from bukaf import measure
 
 FREQS = np.logspace(3, 8, 501)  # 100 points per decade
@@ -368,3 +369,197 @@ def test_phase_margin_of_a_leading_loop_is_taken_from_minus_180():
     magnitude = 10 ** (2 - (np.log10(f) - 3))  # |T| = 1 at 100 kHz
     t = magnitude * np.exp(1j * np.radians(phase))
     assert measure.phase_margin_deg(f, t) == pytest.approx(83, abs=0.5)
+
+
+# REJECTION
+def resonance(freqs, f0, q):
+    u = freqs / f0
+    return 1 / (1 - u * u + 1j * u / q)
+
+
+def resonance_peak(f0, q):
+    return f0 * math.sqrt(1 - 1 / (2 * q * q)), 20 * math.log10(q / math.sqrt(1 - 1 / (4 * q * q)))
+
+
+def test_peak_gain_of_a_resonance():
+    # Q of 2 at 840 kHz, 60 dB down: the peak is 6.30 dB up at 0.935 f0
+    frequency, gain = measure.peak_gain_db(FREQS, 1e-3 * resonance(FREQS, 840e3, 2.0), 1e4, 2e6)
+    peak_frequency, peak_db = resonance_peak(840e3, 2.0)
+    assert frequency == pytest.approx(peak_frequency, rel=0.012)
+    assert gain == pytest.approx(peak_db - 60, abs=0.01)
+
+
+@pytest.mark.parametrize("low, high", [(2.0, 1.5), (1.5, 2.0)])
+def test_peak_gain_picks_the_higher_of_two(low, high):
+    # a 30 kHz and a 1 MHz resonance of unequal Q, in both orders
+    h = 1e-3 * (resonance(FREQS, 30e3, low) * (FREQS < 2e5) + resonance(FREQS, 1e6, high) * (FREQS >= 2e5))
+    frequency, gain = measure.peak_gain_db(FREQS, h, 1e4, 2e6)
+    expected = resonance_peak(30e3, low) if low > high else resonance_peak(1e6, high)
+    assert frequency == pytest.approx(expected[0], rel=0.012)
+    assert gain == pytest.approx(expected[1] - 60, abs=0.01)
+
+
+def test_peak_gain_at_a_band_edge():
+    # a rising response peaks at the band's top edge, read between grid points
+    frequency, gain = measure.peak_gain_db(FREQS, FREQS / 1e6, 1e4, 1.234e6)
+    assert frequency == pytest.approx(1.234e6)
+    assert gain == pytest.approx(20 * math.log10(1.234), abs=1e-6)
+    frequency, gain = measure.peak_gain_db(FREQS, 1e6 / FREQS, 1.5e4, 1e6)
+    assert frequency == pytest.approx(1.5e4)
+    assert gain == pytest.approx(20 * math.log10(1e6 / 1.5e4), abs=1e-6)
+
+
+@pytest.mark.parametrize("band", [(1e2, 1e6), (1e4, 1e9), (1e6, 1e4), ("a", 1e6), (None, 1e6)])
+def test_peak_gain_band_outside_or_garbled(band):
+    with pytest.raises(ValueError):
+        measure.peak_gain_db(FREQS, first_order(FREQS, 1e6), *band)
+
+
+@pytest.mark.parametrize("freqs", bad_axis_cases())
+def test_peak_gain_bad_axis(freqs):
+    with pytest.raises(ValueError):
+        measure.peak_gain_db(freqs, np.ones(5), 1e3, 1.01e3)
+
+
+def test_peak_gain_missing_or_zero_response():
+    for response in (None, np.ones(3), np.zeros(FREQS.size), np.full(FREQS.size, np.nan)):
+        with pytest.raises(ValueError):
+            measure.peak_gain_db(FREQS, response, 1e4, 1e6)
+
+
+def test_rejection_sign_and_size():
+    reference = 2 * first_order(FREQS, 1e6)
+    leak = 0.01 * first_order(FREQS, 1e6)
+    # 2 against 0.01 is 46.02 dB, and the single pole cancels
+    assert measure.rejection_db(FREQS, reference, leak, 1e5) == pytest.approx(46.0206, abs=1e-3)
+    assert measure.rejection_db(FREQS, leak, reference, 1e5) == pytest.approx(-46.0206, abs=1e-3)
+    assert measure.rejection_db(FREQS, reference, 2 * leak, 1e5) == pytest.approx(40.0, abs=1e-3)
+
+
+def test_rejection_frequency_and_inputs():
+    # a leak that rises 20 dB a decade loses 20 dB of rejection a decade
+    reference = np.ones(FREQS.size)
+    leak = 1j * FREQS / 1e7
+    assert measure.rejection_db(FREQS, reference, leak, 1e5) == pytest.approx(40.0, abs=1e-6)
+    assert measure.rejection_db(FREQS, reference, leak, 1e6) == pytest.approx(20.0, abs=1e-6)
+    for bad in (None, np.zeros(FREQS.size), np.ones(3)):
+        with pytest.raises(ValueError):
+            measure.rejection_db(FREQS, reference, bad, 1e5)
+        with pytest.raises(ValueError):
+            measure.rejection_db(FREQS, bad, reference, 1e5)
+    with pytest.raises(ValueError):
+        measure.rejection_db(FREQS, reference, leak, 1e9)
+
+
+@pytest.mark.parametrize("values", [[-43.0, -58.0, -50.0], [-50.0, -58.0, -43.0]])
+def test_sample_summary_in_both_orders(values):
+    assert measure.sample_summary(values) == (-50.0, -43.0)
+    assert measure.sample_summary(values, larger_is_worse=False) == (-50.0, -58.0)
+
+
+def test_sample_summary_even_count_and_one_sample():
+    assert measure.sample_summary([1.0, 4.0, 2.0, 3.0]) == (2.5, 4.0)
+    assert measure.sample_summary([35.0], larger_is_worse=False) == (35.0, 35.0)
+
+
+@pytest.mark.parametrize("values", [None, [], [1.0, float("nan")], ["a", 1.0], [[1.0, 2.0]]])
+def test_sample_summary_garbled(values):
+    with pytest.raises(ValueError):
+        measure.sample_summary(values)
+
+
+# REJECTION TABLE
+FIGURE_NAMES = ("psrr_10khz_db", "psrr_1mhz_db", "psrr_worst_db", "psrr_worst_hz",
+                "cm_rejection_db", "offset_mv")
+SIGNOFF_LOG = ("rejection tt mismatch: psrr_10khz_db=-50..-40\n"
+               "Not a sign-off. Schematic of gm_cell, cm_slave; runs in build/x/spec\n")
+
+
+def rejection_runs(folder, samples, extracted=("biquad_hq",)):
+    """Run folders as signoff leaves them: {(corner, seed): {figure: value}}."""
+    for (corner, seed), figures in samples.items():
+        run = folder / f"{corner}_sample_{seed}"
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(
+            "trim_code = 14\n" + "".join(f"{name} = {value}\n" for name, value in figures.items()))
+        (run / "header.spice").write_text(f"* {corner} sample {seed}\n.option seed={seed} reltol=1e-4\n")
+        (run / "cells.spice").write_text(
+            "* The cells of bench rejection\n" + "".join(f"* {cell}, extracted by the project\n"
+                                                         for cell in extracted))
+    return folder
+
+
+def figures_of(psrr_low, psrr_high, worst, worst_hz, cm, offset):
+    return dict(zip(FIGURE_NAMES, (psrr_low, psrr_high, worst, worst_hz, cm, offset)))
+
+
+def run_table(tmp_path, runs, log=SIGNOFF_LOG):
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    (tmp_path / "signoff.log").write_text(log)
+    output = tmp_path / "table.md"
+    code = rejection.write_table([str(runs), "--log", str(tmp_path / "signoff.log"),
+                                  "--command", "make rejection", "-o", str(output)])
+    return code, output.read_text() if output.exists() else None
+
+
+def table_row(text, words, corner):
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if cells[0].startswith(words) and cells[1] == corner:
+            return cells[2:]
+    raise AssertionError(f"no row {words} at {corner}")
+
+
+THREE_SAMPLES = [figures_of(-44.0, -30.0, -28.0, 8.4e5, 40.0, -9.0),
+                 figures_of(-58.0, -39.0, -35.0, 7.0e5, 64.0, 5.0),
+                 figures_of(-50.0, -26.0, -24.9, 8.0e5, 35.0, 7.0)]
+
+
+@pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1)])
+def test_rejection_table_median_and_worst(tmp_path, order):
+    samples = {("tt", seed): figures for seed, figures in zip(order, THREE_SAMPLES)}
+    samples.update({("fast_hot", seed): figures_of(-60.0 + seed, -40.0, -38.0, 1e6, 50.0 - seed, 1.0)
+                    for seed in (1, 2, 3)})
+    code, text = run_table(tmp_path, rejection_runs(tmp_path / "runs", samples))
+    assert code == 0
+    seed_of = dict(zip(range(3), order))
+    assert table_row(text, "Differential PSRR at 10 kHz", "tt") == ["-50.0", "-44.0", f"seed {seed_of[0]}"]
+    assert table_row(text, "Differential PSRR at 1 MHz", "tt") == ["-30.0", "-26.0", f"seed {seed_of[2]}"]
+    assert table_row(text, "Differential PSRR, highest", "tt") == [
+        "-28.0", "-24.9", f"seed {seed_of[2]}, 800 kHz"]
+    assert table_row(text, "Common-mode", "tt") == ["40.0", "35.0", f"seed {seed_of[2]}"]
+    assert table_row(text, "DC differential output offset", "tt") == ["7.0", "9.0", f"seed {seed_of[0]}"]
+    assert table_row(text, "Differential PSRR at 10 kHz", "fast_hot") == ["-58.0", "-57.0", "seed 3"]
+    assert table_row(text, "Common-mode", "fast_hot") == ["48.0", "47.0", "seed 3"]
+
+    # tt before fast_hot, and the run named as signoff printed it
+    assert text.index("| tt |") < text.index("| fast_hot |")
+    assert "`make rejection`" in text
+    assert "3 mismatch samples a corner with seeds 1 to 3 (tt); 1 to 3 (fast_hot)" in text
+    assert "schematic of gm_cell, cm_slave, biquad_hq extracted" in text
+
+
+def test_rejection_table_bad_runs(tmp_path):
+    good = {("tt", 1): THREE_SAMPLES[0], ("tt", 2): THREE_SAMPLES[1]}
+    missing = dict(THREE_SAMPLES[0])
+    del missing["cm_rejection_db"]
+    cases = {
+        "missing figure": {("tt", 1): missing, ("tt", 2): THREE_SAMPLES[1]},
+        "garbled figure": {("tt", 1): {**THREE_SAMPLES[0], "offset_mv": "9,1"}, ("tt", 2): THREE_SAMPLES[1]},
+    }
+    for name, samples in cases.items():
+        code, text = run_table(tmp_path / name, rejection_runs(tmp_path / name / "runs", samples))
+        assert code == 2 and text is None, name
+
+    # a nominal run, no runs, a log without signoff's netlist line, runs of other extractions
+    nominal = rejection_runs(tmp_path / "nominal" / "runs", good)
+    (nominal / "tt").mkdir()
+    assert run_table(tmp_path / "nominal", nominal)[0] == 2
+    (tmp_path / "empty" / "runs").mkdir(parents=True)
+    assert run_table(tmp_path / "empty", tmp_path / "empty" / "runs")[0] == 2
+    assert run_table(tmp_path / "absent", tmp_path / "absent" / "runs")[0] == 2
+    runs = rejection_runs(tmp_path / "nolog" / "runs", good)
+    assert run_table(tmp_path / "nolog", runs, log="rejection tt mismatch: x\n")[0] == 2
+    mixed = rejection_runs(tmp_path / "mixed" / "runs", {("tt", 1): THREE_SAMPLES[0]})
+    rejection_runs(mixed, {("tt", 2): THREE_SAMPLES[1]}, extracted=())
+    assert run_table(tmp_path / "mixed", mixed)[0] == 2

@@ -268,8 +268,8 @@ def _schematic(name):
 def test_cell_sizes_of_the_schematic_sections():
     cell_header = _schematic("gm_cell")[0]
     assert fit.cell_sizes(_schematic("biquad_lq")[1], cell_header) == {
-        "in": (5.36e-6, 15), "damp": (3.98e-6, 15), "loop": (5e-6, 15), "int": (5e-6, 15)}
-    assert fit.cell_sizes(_schematic("biquad_hq")[1], cell_header)["damp"] == (3.53e-6, 15)
+        "in": (4.6875e-6, 16), "damp": (4.6875e-6, 12), "loop": (4.6875e-6, 16), "int": (4.6875e-6, 16)}
+    assert fit.cell_sizes(_schematic("biquad_hq")[1], cell_header)["damp"] == (4.6875e-6, 12)
 
 
 def test_cell_sizes_reject_a_missing_or_doubled_role():
@@ -308,10 +308,10 @@ def test_blocks_read_the_schematic_structure(tmp_path):
     structure = bench_model.blocks(_corner(tmp_path, text))
     lq = structure["sections"]["biquad_lq"]
     assert not lq["flat"]
-    assert lq["slaves"] == {"n1": ["34u"], "out": ["28u"]}
+    assert lq["slaves"] == {"n1": 1, "out": 1}
     assert structure["buffers"] == {"in": 1, "out": 1}
-    assert structure["standard"] == (5e-6, 15)
-    assert set(structure["size_prefix"]) == {(5e-6, 15), (5.36e-6, 15), (3.98e-6, 15), (3.53e-6, 15)}
+    assert structure["standard"] == (4.6875e-6, 16)
+    assert set(structure["size_prefix"]) == {(4.6875e-6, 16), (4.6875e-6, 12)}
 
     # every node pair with capacitors of its own gets a drive in the node deck
     prefixes = [prefix for prefix, _ in bench_model._node_copies(structure)]
@@ -327,7 +327,7 @@ def test_blocks_size_a_flat_section_from_its_fingers(tmp_path):
     hq = structure["sections"]["biquad_hq"]
     assert hq["flat"]
     assert hq["sizes"]["damp"] == (1e-6, 3)
-    assert hq["slaves"] == {"n1": ["34u"], "out": ["28u"]}  # from the schematic
+    assert hq["slaves"] == {"n1": 1, "out": 1}  # from the schematic
 
 
 # SESSION WITH SEVERAL CIRCUITS

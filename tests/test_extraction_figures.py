@@ -1,0 +1,173 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from scripts import extraction_figures as figures
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "extraction_figures.py"
+CASES = ROOT / "tests" / "cases"
+UNIT_10UM = 151.6e-15  # 100 um2 x 1.5 fF/um2 + 40 um x 0.04 fF/um
+
+
+def case(name):
+    return (CASES / f"extraction_{name}.spice").read_text()
+
+
+def run(path, cell="biquad"):
+    return subprocess.run([sys.executable, str(SCRIPT), str(path), "--cell", cell],
+                          capture_output=True, text=True)
+
+
+def measure(text, cell="biquad"):
+    return figures.figures(figures.read_capacitors(text, cell))
+
+
+def reversed_body(text):
+    lines = text.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith(".subckt"))
+    last = next(index for index, line in enumerate(lines) if line.startswith(".ends"))
+    return "\n".join(lines[:first + 1] + lines[first + 1:last][::-1] + lines[last:]) + "\n"
+
+
+def mirrored(text):
+    swap = {"inp": "inm", "inm": "inp", "n1p": "n1m", "n1m": "n1p", "outp": "outm", "outm": "outp"}
+    return "\n".join(" ".join(swap.get(word, word) for word in line.split())
+                     for line in text.splitlines()) + "\n"
+
+
+# VALUES
+@pytest.mark.parametrize("text, unit, value", [
+    ("1.2f", "f", 1.2e-15), ("1.2fF", "f", 1.2e-15), ("1.2F", "f", 1.2e-15),
+    ("1.2e-15", "f", 1.2e-15), ("3.3562E-16", "f", 3.3562e-16), (".5p", "f", 0.5e-12),
+    ("2meg", "f", 2e6), ("6.605u", "m", 6.605e-6), ("6.605um", "m", 6.605e-6)])
+def test_spice_numbers(text, unit, value):
+    assert figures.spice_number(text, unit) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["1.2x", "1,2e-15", "abc", "", "1.2fFF", "1e400", "1.2um"])
+def test_garbled_numbers_fail(text):
+    with pytest.raises(ValueError):
+        figures.spice_number(text, "f")
+
+
+def test_cmim_unit():
+    assert figures.cmim_capacitance(10e-6, 10e-6) == pytest.approx(UNIT_10UM)
+    assert figures.cmim_capacitance(6.605e-6, 6.605e-6) == pytest.approx(
+        6.605 ** 2 * 1.5e-15 + 4 * 6.605 * 0.04e-15)
+    assert figures.cmim_capacitance(20e-6, 5e-6) == pytest.approx(150e-15 + 2e-15)
+
+
+# FIGURES
+def test_totals_count_every_capacitor_once():
+    found = measure(case("met"))
+    totals = {net: value * 1e15 for net, value in found["totals"].items()}
+    assert totals["n1p"] == pytest.approx(151.6 + 1.9 + 1.2 + 5.0)
+    assert totals["n1m"] == pytest.approx(151.6 + 5.0 + 3.1)
+    assert totals["inp"] == pytest.approx(50.0)
+    assert totals["outp"] == pytest.approx(100.45)
+    assert totals["outm"] == pytest.approx(99.55)
+
+
+def test_capacitor_to_its_own_net_counts_once():
+    text = case("met").replace(".ends", "Cself outm outm 1f\n.ends")
+    assert measure(text)["totals"]["outm"] == pytest.approx(100.55e-15)
+
+
+def test_both_figures_met():
+    found = measure(case("met"))
+    assert found["coupling"] == pytest.approx(1.9e-15)
+    assert found["coupled"] == ("n1p", "outm")
+    assert found["mismatch"] == pytest.approx(0.9)
+    assert found["mismatch_pair"] == ("outp", "outm")
+
+
+def test_coupling_in_parts_misses():
+    found = measure(case("coupling"))
+    assert found["coupling"] == pytest.approx(2.1e-15)
+    assert found["coupled"] == ("n1p", "outm")
+    assert found["mismatch"] == pytest.approx(0.9)
+
+
+def test_coupling_within_a_pair_is_not_counted():
+    text = case("met").replace("Cw3 n1p n1m 5fF", "Cw3 n1p n1m 50fF")
+    assert measure(text)["coupling"] == pytest.approx(1.9e-15)
+
+
+def test_largest_mismatch_is_picked():
+    found = measure(case("mismatch"))
+    assert found["mismatch"] == pytest.approx(1.1)
+    assert found["mismatch_pair"] == ("inp", "inm")
+
+
+@pytest.mark.parametrize("name", ["met", "coupling", "mismatch"])
+def test_worst_independent_of_order_and_side(name):
+    straight = measure(case(name))
+    for text in (reversed_body(case(name)), mirrored(case(name)),
+                 reversed_body(mirrored(case(name)))):
+        found = measure(text)
+        assert found["coupling"] == pytest.approx(straight["coupling"])
+        assert found["mismatch"] == pytest.approx(straight["mismatch"])
+        assert found["mismatch_pair"] == straight["mismatch_pair"]
+    assert measure(mirrored(case("met")))["coupled"] == ("n1m", "outp")
+
+
+def test_continuation_lines_are_joined():
+    text = case("met").replace("X1 n1p vss cap_cmim w=10u l=10u", "X1 n1p vss cap_cmim\n+ w=10u\n+ l=10u")
+    assert measure(text)["totals"]["n1p"] == pytest.approx(159.7e-15)
+
+
+# COMMAND LINE
+@pytest.mark.parametrize("name, code, coupling, mismatch", [
+    ("met", 0, "1.900 fF (n1p-outm), target 2 fF, met", "0.900 % (outp/outm), target 1 %, met"),
+    ("coupling", 1, "2.100 fF (n1p-outm), target 2 fF, missed", "0.900 % (outp/outm), target 1 %, met"),
+    ("mismatch", 1, "1.900 fF (n1p-outm), target 2 fF, met", "1.100 % (inp/inm), target 1 %, missed")])
+def test_command_line_verdicts(name, code, coupling, mismatch):
+    result = run(CASES / f"extraction_{name}.spice")
+    assert result.returncode == code, result.stderr
+    assert coupling in result.stdout
+    assert mismatch in result.stdout
+    assert "junction" in result.stdout
+
+
+@pytest.mark.parametrize("name", ["garbled", "truncated", "absent"])
+def test_bad_files_fail(name):
+    result = run(CASES / f"extraction_{name}.spice")
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "extraction_figures" in result.stderr
+
+
+def test_missing_cell_fails():
+    result = run(CASES / "extraction_met.spice", cell="biquad_hq")
+    assert result.returncode == 2
+    assert "0 subcircuits biquad_hq" in result.stderr
+
+
+BROKEN = {
+    "value with a unit other than farad": ("Cw4 inp vss 49.2f", "Cw4 inp vss 49.2fx"),
+    "missing value": ("Cw4 inp vss 49.2f", "Cw4 inp vss"),
+    "capacitor with a model": ("Cw4 inp vss 49.2f", "Cw4 inp vss cmodel 49.2f"),
+    "value in an expression": ("Cw4 inp vss 49.2f", "Cw4 inp vss {49.2f}"),
+    "negative value": ("Cw4 inp vss 49.2f", "Cw4 inp vss -49.2f"),
+    "other keyword": ("Cw2 inp outp c=0.8f", "Cw2 inp outp l=0.8f"),
+    "cmim without w": ("X1 n1p vss cap_cmim w=10u l=10u", "X1 n1p vss cap_cmim l=10u"),
+    "cmim with m": ("X1 n1p vss cap_cmim w=10u l=10u", "X1 n1p vss cap_cmim w=10u l=10u m=2"),
+    "cmim of three terminals": ("X1 n1p vss cap_cmim w=10u l=10u", "X1 n1p vss vdd cap_cmim w=10u l=10u"),
+    "cmim garbled size": ("X1 n1p vss cap_cmim w=10u l=10u", "X1 n1p vss cap_cmim w=10q l=10u"),
+    "unknown capacitor model": ("X1 n1p vss cap_cmim w=10u l=10u", "X1 n1p vss vss cap_rfcmim w=10u l=10u"),
+    "cparasitic without c": ("X5 outp vss cparasitic c=99.65f", "X5 outp vss cparasitic w=99.65f"),
+    "hierarchical instance": ("Cw6 n1m vss 3.1f", "Xsub n1m vss biquad"),
+    "second subcircuit of the cell": (".ends biquad", ".ends biquad\n.subckt biquad a b\n.ends biquad"),
+}
+
+
+@pytest.mark.parametrize("fault", BROKEN)
+def test_broken_netlists_fail(fault):
+    old, new = BROKEN[fault]
+    text = case("met")
+    assert old in text
+    with pytest.raises(figures.NetlistError):
+        figures.figures(figures.read_capacitors(text.replace(old, new), "biquad"))
