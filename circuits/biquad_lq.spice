@@ -349,6 +349,118 @@ xb2m15 outm ng2 cap_cmim w=6.605u l=6.605u
 xb2m16 outm ng2 cap_cmim w=6.605u l=6.605u
 xb2m17 outm ng2 cap_cmim w=6.605u l=6.605u
 xb2m18 outm ng2 cap_cmim w=6.605u l=6.605u
+xcd1 vss vss cap_cmim w=6.605u l=6.605u
+xcd2 vss vss cap_cmim w=6.605u l=6.605u
+xcd3 vss vss cap_cmim w=6.605u l=6.605u
+xcd4 vss vss cap_cmim w=6.605u l=6.605u
+xcd5 vss vss cap_cmim w=6.605u l=6.605u
+xcd6 vss vss cap_cmim w=6.605u l=6.605u
+xcd7 vss vss cap_cmim w=6.605u l=6.605u
+xcd8 vss vss cap_cmim w=6.605u l=6.605u
+xcd9 vss vss cap_cmim w=6.605u l=6.605u
+xcd10 vss vss cap_cmim w=6.605u l=6.605u
+xcd11 vss vss cap_cmim w=6.605u l=6.605u
+xcd12 vss vss cap_cmim w=6.605u l=6.605u
+xcd13 vss vss cap_cmim w=6.605u l=6.605u
+xcd14 vss vss cap_cmim w=6.605u l=6.605u
+xcd15 vss vss cap_cmim w=6.605u l=6.605u
+xcd16 vss vss cap_cmim w=6.605u l=6.605u
+xcd17 vss vss cap_cmim w=6.605u l=6.605u
+xcd18 vss vss cap_cmim w=6.605u l=6.605u
+xcd19 vss vss cap_cmim w=6.605u l=6.605u
+xcd20 vss vss cap_cmim w=6.605u l=6.605u
+xcd21 vss vss cap_cmim w=6.605u l=6.605u
+xcd22 vss vss cap_cmim w=6.605u l=6.605u
+xcd23 vss vss cap_cmim w=6.605u l=6.605u
+xcd24 vss vss cap_cmim w=6.605u l=6.605u
+xcd25 vss vss cap_cmim w=6.605u l=6.605u
+xcd26 vss vss cap_cmim w=6.605u l=6.605u
+xcd27 vss vss cap_cmim w=6.605u l=6.605u
+xcd28 vss vss cap_cmim w=6.605u l=6.605u
+xcd29 vss vss cap_cmim w=6.605u l=6.605u
+xcd30 vss vss cap_cmim w=6.605u l=6.605u
+xcd31 vss vss cap_cmim w=6.605u l=6.605u
+xcd32 vss vss cap_cmim w=6.605u l=6.605u
+xcd33 vss vss cap_cmim w=6.605u l=6.605u
+xcd34 vss vss cap_cmim w=6.605u l=6.605u
+xcd35 vss vss cap_cmim w=6.605u l=6.605u
+xcd36 vss vss cap_cmim w=6.605u l=6.605u
+xcd37 vss vss cap_cmim w=6.605u l=6.605u
+xcd38 vss vss cap_cmim w=6.605u l=6.605u
+xcd39 vss vss cap_cmim w=6.605u l=6.605u
+xcd40 vss vss cap_cmim w=6.605u l=6.605u
+xcd41 vss vss cap_cmim w=6.605u l=6.605u
+xcd42 vss vss cap_cmim w=6.605u l=6.605u
+xcd43 vss vss cap_cmim w=6.605u l=6.605u
+xcd44 vss vss cap_cmim w=6.605u l=6.605u
+xcd45 vss vss cap_cmim w=6.605u l=6.605u
+xcd46 vss vss cap_cmim w=6.605u l=6.605u
+xcd47 vss vss cap_cmim w=6.605u l=6.605u
+xcd48 vss vss cap_cmim w=6.605u l=6.605u
+xcd49 vss vss cap_cmim w=6.605u l=6.605u
+xcd50 vss vss cap_cmim w=6.605u l=6.605u
+xcd51 vss vss cap_cmim w=6.605u l=6.605u
+xcd52 vss vss cap_cmim w=6.605u l=6.605u
+xcd53 vss vss cap_cmim w=6.605u l=6.605u
+xcd54 vss vss cap_cmim w=6.605u l=6.605u
+xcd55 vss vss cap_cmim w=6.605u l=6.605u
+xcd56 vss vss cap_cmim w=6.605u l=6.605u
+xcd57 vss vss cap_cmim w=6.605u l=6.605u
+xcd58 vss vss cap_cmim w=6.605u l=6.605u
+xcd59 vss vss cap_cmim w=6.605u l=6.605u
+xcd60 vss vss cap_cmim w=6.605u l=6.605u
+xcd61 vss vss cap_cmim w=6.605u l=6.605u
+xcd62 vss vss cap_cmim w=6.605u l=6.605u
+xcd63 vss vss cap_cmim w=6.605u l=6.605u
+xcd64 vss vss cap_cmim w=6.605u l=6.605u
+xcd65 vss vss cap_cmim w=6.605u l=6.605u
+xcd66 vss vss cap_cmim w=6.605u l=6.605u
+xcd67 vss vss cap_cmim w=6.605u l=6.605u
+xcd68 vss vss cap_cmim w=6.605u l=6.605u
+xcd69 vss vss cap_cmim w=6.605u l=6.605u
+xcd70 vss vss cap_cmim w=6.605u l=6.605u
+xcd71 vss vss cap_cmim w=6.605u l=6.605u
+xcd72 vss vss cap_cmim w=6.605u l=6.605u
+xcd73 vss vss cap_cmim w=6.605u l=6.605u
+xcd74 vss vss cap_cmim w=6.605u l=6.605u
+xcd75 vss vss cap_cmim w=6.605u l=6.605u
+xcd76 vss vss cap_cmim w=6.605u l=6.605u
+xcd77 vss vss cap_cmim w=6.605u l=6.605u
+xcd78 vss vss cap_cmim w=6.605u l=6.605u
+xcd79 vss vss cap_cmim w=6.605u l=6.605u
+xcd80 vss vss cap_cmim w=6.605u l=6.605u
+xcd81 vss vss cap_cmim w=6.605u l=6.605u
+xcd82 vss vss cap_cmim w=6.605u l=6.605u
+xcd83 vss vss cap_cmim w=6.605u l=6.605u
+xcd84 vss vss cap_cmim w=6.605u l=6.605u
+xcd85 vss vss cap_cmim w=6.605u l=6.605u
+xcd86 vss vss cap_cmim w=6.605u l=6.605u
+xcd87 vss vss cap_cmim w=6.605u l=6.605u
+xcd88 vss vss cap_cmim w=6.605u l=6.605u
+xcd89 vss vss cap_cmim w=6.605u l=6.605u
+xcd90 vss vss cap_cmim w=6.605u l=6.605u
+xcd91 vss vss cap_cmim w=6.605u l=6.605u
+xcd92 vss vss cap_cmim w=6.605u l=6.605u
+xcd93 vss vss cap_cmim w=6.605u l=6.605u
+xcd94 vss vss cap_cmim w=6.605u l=6.605u
+xcd95 vss vss cap_cmim w=6.605u l=6.605u
+xcd96 vss vss cap_cmim w=6.605u l=6.605u
+xcd97 vss vss cap_cmim w=6.605u l=6.605u
+xcd98 vss vss cap_cmim w=6.605u l=6.605u
+xcd99 vss vss cap_cmim w=6.605u l=6.605u
+xcd100 vss vss cap_cmim w=6.605u l=6.605u
+xcd101 vss vss cap_cmim w=6.605u l=6.605u
+xcd102 vss vss cap_cmim w=6.605u l=6.605u
+xcd103 vss vss cap_cmim w=6.605u l=6.605u
+xcd104 vss vss cap_cmim w=6.605u l=6.605u
+xcd105 vss vss cap_cmim w=6.605u l=6.605u
+xcd106 vss vss cap_cmim w=6.605u l=6.605u
+xcd107 vss vss cap_cmim w=6.605u l=6.605u
+xcd108 vss vss cap_cmim w=6.605u l=6.605u
+xcd109 vss vss cap_cmim w=6.605u l=6.605u
+xcd110 vss vss cap_cmim w=6.605u l=6.605u
+xcd111 vss vss cap_cmim w=6.605u l=6.605u
+xcd112 vss vss cap_cmim w=6.605u l=6.605u
 * END OF UNITS
 
 * WIRE LOADS

@@ -27,7 +27,7 @@ SECTIONS = {
         ("xb2p", "outp", "ng2", 18), ("xb2m", "outm", "ng2", 18),
     ],
 }
-DUMMIES = {"biquad_hq": 0, "biquad_lq": 0}
+DUMMIES = {"biquad_hq": 118, "biquad_lq": 112}
 
 
 def unit_lines(section):

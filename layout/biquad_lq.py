@@ -1,0 +1,6 @@
+import sys
+
+from sections import main
+
+if __name__ == "__main__":
+    main("biquad_lq", sys.argv)
