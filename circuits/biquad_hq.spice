@@ -82,7 +82,6 @@ xc1p62 n1p vss cap_cmim w=6.605u l=6.605u
 xc1p63 n1p vss cap_cmim w=6.605u l=6.605u
 xc1p64 n1p vss cap_cmim w=6.605u l=6.605u
 xc1p65 n1p vss cap_cmim w=6.605u l=6.605u
-xc1p66 n1p vss cap_cmim w=6.605u l=6.605u
 xc1m1 n1m vss cap_cmim w=6.605u l=6.605u
 xc1m2 n1m vss cap_cmim w=6.605u l=6.605u
 xc1m3 n1m vss cap_cmim w=6.605u l=6.605u
@@ -148,7 +147,6 @@ xc1m62 n1m vss cap_cmim w=6.605u l=6.605u
 xc1m63 n1m vss cap_cmim w=6.605u l=6.605u
 xc1m64 n1m vss cap_cmim w=6.605u l=6.605u
 xc1m65 n1m vss cap_cmim w=6.605u l=6.605u
-xc1m66 n1m vss cap_cmim w=6.605u l=6.605u
 xb1p1 n1p ng1 cap_cmim w=6.605u l=6.605u
 xb1p2 n1p ng1 cap_cmim w=6.605u l=6.605u
 xb1p3 n1p ng1 cap_cmim w=6.605u l=6.605u
@@ -413,6 +411,8 @@ xcd115 vss vss cap_cmim w=6.605u l=6.605u
 xcd116 vss vss cap_cmim w=6.605u l=6.605u
 xcd117 vss vss cap_cmim w=6.605u l=6.605u
 xcd118 vss vss cap_cmim w=6.605u l=6.605u
+xcd119 vss vss cap_cmim w=6.605u l=6.605u
+xcd120 vss vss cap_cmim w=6.605u l=6.605u
 * END OF UNITS
 
 * WIRE LOADS

@@ -189,6 +189,7 @@ xc2p121 outp vss cap_cmim w=6.605u l=6.605u
 xc2p122 outp vss cap_cmim w=6.605u l=6.605u
 xc2p123 outp vss cap_cmim w=6.605u l=6.605u
 xc2p124 outp vss cap_cmim w=6.605u l=6.605u
+xc2p125 outp vss cap_cmim w=6.605u l=6.605u
 xc2m1 outm vss cap_cmim w=6.605u l=6.605u
 xc2m2 outm vss cap_cmim w=6.605u l=6.605u
 xc2m3 outm vss cap_cmim w=6.605u l=6.605u
@@ -313,6 +314,7 @@ xc2m121 outm vss cap_cmim w=6.605u l=6.605u
 xc2m122 outm vss cap_cmim w=6.605u l=6.605u
 xc2m123 outm vss cap_cmim w=6.605u l=6.605u
 xc2m124 outm vss cap_cmim w=6.605u l=6.605u
+xc2m125 outm vss cap_cmim w=6.605u l=6.605u
 xb2p1 outp ng2 cap_cmim w=6.605u l=6.605u
 xb2p2 outp ng2 cap_cmim w=6.605u l=6.605u
 xb2p3 outp ng2 cap_cmim w=6.605u l=6.605u
@@ -461,6 +463,22 @@ xcd109 vss vss cap_cmim w=6.605u l=6.605u
 xcd110 vss vss cap_cmim w=6.605u l=6.605u
 xcd111 vss vss cap_cmim w=6.605u l=6.605u
 xcd112 vss vss cap_cmim w=6.605u l=6.605u
+xcd113 vss vss cap_cmim w=6.605u l=6.605u
+xcd114 vss vss cap_cmim w=6.605u l=6.605u
+xcd115 vss vss cap_cmim w=6.605u l=6.605u
+xcd116 vss vss cap_cmim w=6.605u l=6.605u
+xcd117 vss vss cap_cmim w=6.605u l=6.605u
+xcd118 vss vss cap_cmim w=6.605u l=6.605u
+xcd119 vss vss cap_cmim w=6.605u l=6.605u
+xcd120 vss vss cap_cmim w=6.605u l=6.605u
+xcd121 vss vss cap_cmim w=6.605u l=6.605u
+xcd122 vss vss cap_cmim w=6.605u l=6.605u
+xcd123 vss vss cap_cmim w=6.605u l=6.605u
+xcd124 vss vss cap_cmim w=6.605u l=6.605u
+xcd125 vss vss cap_cmim w=6.605u l=6.605u
+xcd126 vss vss cap_cmim w=6.605u l=6.605u
+xcd127 vss vss cap_cmim w=6.605u l=6.605u
+xcd128 vss vss cap_cmim w=6.605u l=6.605u
 * END OF UNITS
 
 * WIRE LOADS

@@ -16,18 +16,18 @@ END = "* END OF UNITS"
 # (prefix, top plate, bottom plate, count) a group
 SECTIONS = {
     "biquad_hq": [
-        ("xc1p", "n1p", "vss", 66), ("xc1m", "n1m", "vss", 66),
+        ("xc1p", "n1p", "vss", 65), ("xc1m", "n1m", "vss", 65),
         ("xb1p", "n1p", "ng1", 26), ("xb1m", "n1m", "ng1", 26),
         ("xc2p", "outp", "vss", 29), ("xc2m", "outm", "vss", 29),
         ("xb2p", "outp", "ng2", 18), ("xb2m", "outm", "ng2", 18),
     ],
     "biquad_lq": [
         ("xb1p", "n1p", "ng1", 24), ("xb1m", "n1m", "ng1", 24),
-        ("xc2p", "outp", "vss", 124), ("xc2m", "outm", "vss", 124),
+        ("xc2p", "outp", "vss", 125), ("xc2m", "outm", "vss", 125),
         ("xb2p", "outp", "ng2", 18), ("xb2m", "outm", "ng2", 18),
     ],
 }
-DUMMIES = {"biquad_hq": 118, "biquad_lq": 112}
+DUMMIES = {"biquad_hq": 120, "biquad_lq": 128}
 
 
 def unit_lines(section):
