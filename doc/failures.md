@@ -173,3 +173,23 @@ gm was first scaled by width from the 5 um-finger cell, but the narrower damping
 ## Block deck over the sign-off netlist
 
 A block deck written as `cells.spice` in the run folder overwrote the sign-off netlist of the same name, which the deck then included in itself, and ngspice crashed. Block decks are now written as `*_deck.spice`.
+
+## Section gain after the finger counts
+
+The third revision draws every cell from one finger width, with 16 fingers for the input, loop and integrator cells and 12 for damping. The second revision's input cell was 7 % wider to make up the gain that the cells' output conductance takes, and a multiple of four fingers cannot hold that ratio. At the macro's operating point the degenerated NMOS load has 4.7 uS of gds at 5.1 uA (intrinsic gain 28), so a cell's output conductance is about 2.3 uS against 32 uS of net gmb, and each section's DC gain is 0.937 (block runs on the schematic and on both extractions at tt). A fifth group of four input fingers in the low-Q section gave 1.176 there (section error 1.58 dB on the schematic) and was left out. Both input cells stay at 16 fingers, Q and f0 were re-centred by the capacitor counts, and the macro's shape error rose from 0.12 dB to about 1.5 dB at tt, most of it this gain. Raising the loads' output resistance would recover it, but it moves the load-gate window, which has 22 mV of margin at slow_cold.
+
+## Floating dummy poly slowed every operating point tenfold
+
+The first drawing of both sections left its dummy poly lines and dummy rppd bars unconnected. The extraction then held 144 nodes a section that only sign-off's 1e15 Ohm resistors tied to ground, and one operating point of the macro took 30 s against 3 s with those nodes tied (timing deck of our own at tt). Every response run took about 9 minutes. Each dummy poly line is now contacted at gate height and taken to vdd in a PMOS row and to vss in an NMOS row, and each dummy bar to the vss line of its degeneration. Eight nodes a section remain, the bodies of the degeneration resistors as Magic extracts them.
+
+## Rules met while drawing both sections
+
+n-wells of different nets were drawn 1.0 um apart where NW.b1 asks for 1.8 um. Via centres off the 10 nm grid were rounded to a different via size, and tracks on a 5 nm grid left an M1.b notch where neighbouring pads merge. Once the low-Q node-2 array grew wider than the vss trunk's position, a Metal2 tie was drawn reversed and missed its vias. Wells are now 1.8 um apart, via centres and tracks sit on the 10 nm grid, and the tie spans both ends. KLayout DRC is clean on both sections.
+
+## p/m imbalance from split rows
+
+When the rows were split around the central trunk channel, the strips to the lower track of each pair were shorter than those to the upper track, and inp/inm differed by 1.15 % in total capacitance (extraction figure script). The strip to the lower track now runs on to the height of the other, and the largest p/m difference is 0.21 % in both sections.
+
+## sle modelled by source latency
+
+A first SDC for the register's timing table moved sle to its latest edge with a source latency on the sle clock. That also shifted the reference of the output delays on code and test_en and gave -249 ns of hold slack there. The window is now a hold uncertainty of 250 ns from sclk to sle, and the flow's slack rows are as before.
