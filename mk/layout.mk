@@ -28,3 +28,11 @@ build/lvs/%.spice: circuits/%.spice $(LVS_CELLS)
 
 layout-rules: $(LAYOUT_GDS)
 	for gds in $^; do $(PYTHON) scripts/layout_rules.py $$gds || exit 1; done
+
+# LAYOUT PLOTS for the README and the datasheet, committed, so outside CI
+.PHONY: layout-plots
+
+layout-plots: $(LAYOUT_GDS)
+	for cell in $(SECTIONS); do \
+	  $(PYTHON) scripts/layout_plot.py build/gds/$$cell.gds -o doc/plots/$${cell}_layout.png || exit 1; \
+	done
