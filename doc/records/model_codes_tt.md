@@ -2,44 +2,44 @@
 
 This record is written by `scripts/model_records.py` (`make model-records`), which ran `signoff sim build/records/model/records.toml model_codes --corner tt --samples 0 -j 1 --out build/records/model/run_codes_tt`. Edits by hand are lost at the next run.
 
-The model is `model/bukaf.va` with its parameters taken in the same process from the model bench's block decks (the gmb lock, every cell size with its slaves and the test buffer, and the node capacitors) on the tt netlist of signoff/bukaf.toml (extracted biquad_hq, every other block on its schematic), in mission mode at 0.6 V. The transistor figures come from the macro in the same process, trimmed at 0.6 V and 27 C to code 14.
+The model is `model/bukaf.va` with its parameters taken in the same process from the model bench's block decks (the gmb lock, every cell size with its slaves and the test buffer, and the node capacitors) on the tt netlist of signoff/bukaf.toml (extracted biquad_lq, extracted biquad_hq, every other block on its schematic), in mission mode at 0.6 V. The transistor figures come from the macro in the same process, trimmed at 0.6 V and 27 C to code 15.
 
-The model's cutoff runs from 707.2 kHz at code 0 to 1358.6 kHz at code 31, in steps of 1.44 to 3.11 %. It is within 0.43 % of the transistors' at every code (worst at code 29).
+The model's cutoff runs from 679.8 kHz at code 0 to 1310.8 kHz at code 31, in steps of 1.50 to 3.09 %. It is within 0.33 % of the transistors' at every code (worst at code 28).
 
 | Code | Model cutoff (kHz) | Transistor cutoff (kHz) | Difference (%) |
 |---|---|---|---|
-| 0 | 707.18 | 709.36 | 0.3073 |
-| 1 | 727.53 | 729.88 | 0.3223 |
-| 2 | 750.16 | 752.39 | 0.2963 |
-| 3 | 770.36 | 772.92 | 0.3321 |
-| 4 | 792.89 | 795.59 | 0.3402 |
-| 5 | 813.15 | 815.90 | 0.3365 |
-| 6 | 835.21 | 838.41 | 0.3814 |
-| 7 | 856.00 | 858.89 | 0.3363 |
-| 8 | 877.40 | 880.71 | 0.3759 |
-| 9 | 899.08 | 902.09 | 0.3330 |
-| 10 | 919.63 | 923.01 | 0.3665 |
-| 11 | 942.15 | 945.63 | 0.3681 |
-| 12 | 962.21 | 965.64 | 0.3551 |
-| 13 | 983.48 | 987.34 | 0.3910 |
-| 14 | 1005.40 | 1008.87 | 0.3435 |
-| 15 | 1025.45 | 1029.28 | 0.3718 |
-| 16 | 1047.13 | 1051.42 | 0.4081 |
-| 17 | 1068.41 | 1072.21 | 0.3543 |
-| 18 | 1088.57 | 1092.74 | 0.3819 |
-| 19 | 1110.24 | 1114.90 | 0.4172 |
-| 20 | 1131.40 | 1135.49 | 0.3601 |
-| 21 | 1151.39 | 1155.85 | 0.3858 |
-| 22 | 1172.77 | 1177.70 | 0.4182 |
-| 23 | 1194.38 | 1198.70 | 0.3612 |
-| 24 | 1214.02 | 1218.70 | 0.3843 |
-| 25 | 1234.84 | 1239.96 | 0.4129 |
-| 26 | 1257.14 | 1262.02 | 0.3867 |
-| 27 | 1276.56 | 1281.41 | 0.3784 |
-| 28 | 1296.65 | 1301.89 | 0.4027 |
-| 29 | 1317.97 | 1323.69 | 0.4323 |
-| 30 | 1339.32 | 1344.30 | 0.3702 |
-| 31 | 1358.57 | 1363.89 | 0.3899 |
+| 0 | 679.81 | 681.46 | 0.2418 |
+| 1 | 700.84 | 702.81 | 0.2796 |
+| 2 | 721.19 | 723.00 | 0.2506 |
+| 3 | 742.25 | 744.38 | 0.2869 |
+| 4 | 762.62 | 764.57 | 0.2553 |
+| 5 | 783.41 | 785.68 | 0.2888 |
+| 6 | 804.13 | 806.20 | 0.2563 |
+| 7 | 824.42 | 826.78 | 0.2863 |
+| 8 | 845.86 | 848.01 | 0.2543 |
+| 9 | 865.48 | 867.91 | 0.2802 |
+| 10 | 887.07 | 889.86 | 0.3137 |
+| 11 | 906.79 | 909.26 | 0.2719 |
+| 12 | 927.27 | 930.06 | 0.3000 |
+| 13 | 948.61 | 951.11 | 0.2628 |
+| 14 | 967.98 | 970.75 | 0.2851 |
+| 15 | 988.99 | 992.10 | 0.3135 |
+| 16 | 1009.52 | 1012.27 | 0.2712 |
+| 17 | 1029.12 | 1032.14 | 0.2933 |
+| 18 | 1050.30 | 1053.68 | 0.3208 |
+| 19 | 1070.44 | 1073.39 | 0.2753 |
+| 20 | 1089.98 | 1093.22 | 0.2961 |
+| 21 | 1110.99 | 1114.58 | 0.3216 |
+| 22 | 1131.34 | 1134.46 | 0.2752 |
+| 23 | 1150.57 | 1153.96 | 0.2940 |
+| 24 | 1171.14 | 1174.86 | 0.3170 |
+| 25 | 1192.30 | 1195.56 | 0.2719 |
+| 26 | 1211.04 | 1214.54 | 0.2880 |
+| 27 | 1230.90 | 1234.70 | 0.3079 |
+| 28 | 1252.13 | 1256.29 | 0.3315 |
+| 29 | 1271.60 | 1275.16 | 0.2796 |
+| 30 | 1290.63 | 1294.46 | 0.2958 |
+| 31 | 1310.79 | 1314.93 | 0.3155 |
 
 ## Parameters at the first point (code 0)
 
@@ -47,38 +47,38 @@ The model's cutoff runs from 707.2 kHz at code 0 to 1358.6 kHz at code 31, in st
 |---|---|
 | code | 0 |
 | dv_units | 9 |
-| r_dv | 586.92 kOhm |
-| w_replica | 20 um |
-| w_lq_in | 80.4 um |
-| lock_lq_in | 0.96287 |
-| gain_lq_in | 12.882 |
-| w_lq_damp | 59.7 um |
-| lock_lq_damp | 0.97699 |
-| gain_lq_damp | 13.228 |
-| w_lq_loop | 75 um |
-| lock_lq_loop | 0.96597 |
-| gain_lq_loop | 12.958 |
-| w_lq_int | 75 um |
-| lock_lq_int | 0.96597 |
-| gain_lq_int | 12.958 |
-| w_hq_in | 80.4 um |
-| lock_hq_in | 0.96574 |
-| gain_hq_in | 12.958 |
-| w_hq_damp | 52.96 um |
-| lock_hq_damp | 0.98687 |
-| gain_hq_damp | 13.477 |
+| r_dv | 625.92 kOhm |
+| w_replica | 18.75 um |
+| w_lq_in | 75.04 um |
+| lock_lq_in | 0.96223 |
+| gain_lq_in | 13.02 |
+| w_lq_damp | 56.28 um |
+| lock_lq_damp | 0.96223 |
+| gain_lq_damp | 12.996 |
+| w_lq_loop | 75.04 um |
+| lock_lq_loop | 0.96223 |
+| gain_lq_loop | 13.02 |
+| w_lq_int | 75.04 um |
+| lock_lq_int | 0.96223 |
+| gain_lq_int | 13.02 |
+| w_hq_in | 75.04 um |
+| lock_hq_in | 0.96223 |
+| gain_hq_in | 13.02 |
+| w_hq_damp | 56.28 um |
+| lock_hq_damp | 0.96223 |
+| gain_hq_damp | 12.996 |
 | w_hq_loop | 75.04 um |
-| lock_hq_loop | 0.96893 |
-| gain_hq_loop | 13.036 |
+| lock_hq_loop | 0.96223 |
+| gain_hq_loop | 13.02 |
 | w_hq_int | 75.04 um |
-| lock_hq_int | 0.96893 |
-| gain_hq_int | 13.036 |
-| tau | 136.2 ps |
-| a3 | 1.8864 |
-| c_in | 0.4165 pF |
-| c_lq1 | 2.8752 pF |
-| c_lq2 | 9.8379 pF |
-| c_hq1 | 7.0785 pF |
-| c_hq2 | 3.9254 pF |
+| lock_hq_int | 0.96223 |
+| gain_hq_int | 13.02 |
+| tau | 136.0 ps |
+| a3 | 1.8911 |
+| c_in | 0.3396 pF |
+| c_lq1 | 2.8114 pF |
+| c_lq2 | 10.9379 pF |
+| c_hq1 | 7.4846 pF |
+| c_hq2 | 3.8720 pF |
 
-The data are in `build/records/model/cutoff_code_tt.csv`, `build/records/model/response_code_tt.csv`. The run took 2.2 min.
+The data are in `build/records/model/cutoff_code_tt.csv`, `build/records/model/response_code_tt.csv`. The run took 3.8 min.
