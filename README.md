@@ -55,35 +55,39 @@ The register holds six bits, test_en then code[4:0], shifted in MSB first on ris
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/bukaf.toml BENCH --corner tt,slow_cold,fast_hot --samples 0` runs of this revision (the logic and flow rows from `--corner tt`, since they have no corners) (the mismatch row from `--corner slow_cold --samples 30`), with the high-Q biquad from its extracted layout (wells added) and every other block on its schematic with estimated well and wire capacitance. The biquad_hq_function row comes from `signoff sim signoff/biquad_hq.toml block`, on the same extraction. Each analog figure is taken after the production trim at 0.6 V and 27 C in test mode, in mission mode at the corner. CI runs the same benches with the same seeds.
+Every figure below comes from one `signoff sim signoff/bukaf.toml BENCH --corner CORNER --samples 0` run for each bench and corner of this revision (the logic and flow rows from `--corner tt`, since they have no corners, and the mismatch row from `--corner slow_cold --samples 30`), with both biquads from their extracted layout (drawn wells added) and every other block on its schematic with estimated well and wire capacitance. The two section rows come from `signoff sim signoff/biquad_lq.toml block` and `signoff sim signoff/biquad_hq.toml block`, on the same extractions. Each analog figure is taken after the production trim at 0.6 V and 27 C in test mode, in mission mode at the corner. CI runs the same benches with the same seeds.
 
 | Row | Limit | tt (0.6 V, 27 C) | slow_cold (ss, 0.55 V, 0 C) | fast_hot (ff, 0.65 V, 70 C) | Status |
 |---|---|---|---|---|---|
-| trimmed code | | 14 | 24 | 5 | |
-| cutoff_supply, 0.55 to 0.65 V at 27 C | 4 % | 1.96 % | 1.80 % | 1.81 % | met |
-| cutoff_temperature, 0 and 70 C at 0.55 and 0.65 V | 8 % | 3.02 % | 2.80 % | 2.92 % | met |
-| trim_yield, 30 samples | 28 of 30 | | 30 of 30 (codes 21 to 28, cutoff within 2.22 %, common mode within 19.5 mV) | | met |
-| hd3, 100 mVpp at 330 kHz | -38 dB | -51.1 dB | -51.4 dB | -49.9 dB | met |
-| noise, 10 kHz to 1.1 MHz | 350 uV rms | 288.0 uV | 277.1 uV | 300.8 uV | met |
-| cm_loop_pm, worst of the lock, master and four slaves at codes 0 and 31 | 45 deg | 62.4 deg | 65.3 deg | 56.9 deg | met |
-| cm_settle | 20 us | 5.8 us | 14.1 us | 4.1 us | met |
-| power, buffers off | 60 uW | 54.7 uW (91.2 uA) | | | met |
-| function_typical and function_corners, whole macro with trim_reg | 2 dB | 0.12 dB | 0.08 dB | 0.49 dB | met |
-| biquad_hq_function, extracted section alone | 2 dB | 0.06 dB | 0.04 dB | 0.19 dB | met |
-| atten_4mhz (stretch) | 44 dB | 47.9 dB | 48.0 dB | 47.6 dB | met, printed only |
-| bias_gmb_drift (project row), codes 0 and 31 | 2.5 % | 1.38 % | 1.62 % | 1.13 % | met |
-| bias_ratio_drift (project row) | 0.5 % | 0.25 % | 0.28 % | 0.21 % | met |
-| bias_ng_window (project row), least margin | 0 mV | 57.8 mV | 22.0 mV | 57.4 mV | met |
-| startup_cm_final (project row) | 40 mV | 1.1 mV | 2.6 mV | 3.9 mV | met |
-| cutoff_load_step (project row), 20 fF more a side | 0.5 % | 0.20 % | 0.22 % | 0.22 % | met |
-| model_agreement, trimmed cutoff of the Verilog-A model against the transistors | 3 % | 0.34 % | 0.37 % | 0.09 % | met |
-| logic_bench, trim_reg RTL and gate netlist around a model of the core (Icarus) | 0 | 0 failures in 2 x 8397 checks | | | met |
+| trimmed code | | 15 | 26 | 6 | |
+| cutoff_supply, 0.55 to 0.65 V at 27 C | 4 % | 2.23 % | 1.70 % | 1.83 % | met |
+| cutoff_temperature, 0 and 70 C at 0.55 and 0.65 V | 8 % | 3.21 % | 2.72 % | 3.24 % | met |
+| trim_yield, 30 samples | 28 of 30 | | 30 of 30 (codes 22 to 31, cutoff within 3.04 %, common mode within 21.0 mV) | | met |
+| hd3, 100 mVpp at 330 kHz | -38 dB | -51.7 dB | -52.3 dB | -50.1 dB | met |
+| noise, 10 kHz to 1.1 MHz | 350 uV rms | 277.7 uV | 265.4 uV | 290.6 uV | met |
+| cm_loop_pm, worst of the lock, master and four slaves at codes 0 and 31 | 45 deg | 69.0 deg | 71.4 deg | 63.0 deg | met |
+| cm_settle | 20 us | 6.3 us | 14.7 us | 4.1 us | met |
+| power, buffers off | 60 uW | 54.5 uW (90.8 uA) | | | met |
+| function_typical and function_corners, whole macro with trim_reg | 2 dB | 1.48 dB | 1.05 dB | 1.12 dB | met |
+| gain at 200 kHz, whole macro (system bench, no row) | | -1.07 dB | -1.05 dB | -0.94 dB | |
+| biquad_lq_function, extracted section alone | 2 dB | 0.97 dB | 0.68 dB | 0.83 dB | met |
+| biquad_hq_function, extracted section alone | 2 dB | 1.09 dB | 1.04 dB | 1.04 dB | met |
+| atten_4mhz (stretch) | 44 dB | 48.4 dB | 47.8 dB | 48.3 dB | met, printed only |
+| bias_gmb_drift (project row), codes 0 and 31 | 2.5 % | 1.52 % | 1.79 % | 1.23 % | met |
+| bias_ratio_drift (project row) | 0.5 % | 0.25 % | 0.28 % | 0.20 % | met |
+| bias_ng_window (project row), least margin | 0 mV | 58.7 mV | 22.8 mV | 56.7 mV | met |
+| startup_cm_final (project row) | 40 mV | 1.0 mV | 2.6 mV | 3.8 mV | met |
+| cutoff_load_step (project row), 20 fF more a side | 0.5 % | 0.23 % | 0.22 % | 0.21 % | met |
+| model_agreement, trimmed cutoff of the Verilog-A model against the transistors | 3 % | 0.31 % | 0.33 % | 0.12 % | met |
+| logic_bench, trim_reg RTL and gate netlist around a model of the core (Icarus) | 0 | 0 failures in 2 x 8774 checks | | | met |
 | logic_reset, outputs unknown after reset (Icarus) | 0 | 0 of 9 | | | met |
 | flow_violations, trim_reg after the stock OpenROAD flow | 0 | 0 | | | met |
 | flow_setup_slack, slow and fast Liberty, 5 % derate | 0 ns | 399.945 ns (slow) | | | met |
 | flow_hold_slack, slow and fast Liberty, 5 % derate | 0 ns | 0.129 ns (fast) | | | met |
 
-The input devices run at gmb/ID 6.27 /V and 5.21 uA at tt (6.31 /V at both other corners, noise bench). The lock's gmb sigma, from 20 fixed-seed samples of its own block decks, is 3.6 % at tt and 4.1 % at slow_cold for one cell, 3.5 and 3.9 % averaged over nine cells, against a 4 % budget. Against the architecture's budgets, noise is 288 uV at tt (budget 290 uV) and 301 uV at worst (325 uV), and power 54.7 uW (56 uW). Start-up misses its 10 us budget at slow_cold (14.1 us), though the row holds.
+The input devices run at gmb/ID 6.26 /V and 5.32 uA at tt (6.28 and 6.30 /V at slow_cold and fast_hot, noise bench). The lock's gmb sigma, from 20 fixed-seed samples of its own block decks in the second revision, is 3.6 % at tt and 4.1 % at slow_cold for one cell, 3.5 and 3.9 % averaged over nine cells, against a 4 % budget; it was not measured again on the 4-finger replica. Against the architecture's budgets, noise is 278 uV at tt (budget 290 uV) and 291 uV at worst (325 uV), and power 54.5 uW (56 uW). Start-up misses its 10 us budget at slow_cold (14.7 us), though the row holds.
+
+Each section's DC gain is 0.937, because a multiple of four fingers at one finger width cannot hold the second revision's 7 % wider input cell. The macro's gain at 200 kHz is therefore about 1 dB low, and that gain is most of the function and section errors above (0.12 dB for function_typical in the second revision). Every row still holds.
 
 The gm/ID and gmb/ID tables of the kit's devices are built with `make tables` (`scripts/gmid_tables.py`).
 
@@ -91,7 +95,7 @@ The gm/ID and gmb/ID tables of the kit's devices are built with `make tables` (`
 
 ## Layout
 
-Both sections are drawn by one gdstk module, `layout/sections.py`, which `layout/biquad_lq.py` and `layout/biquad_hq.py` call with their unit counts (`make gds` writes `build/gds/`, never committed). Each measures 199.3 um wide, 383.9 um (low-Q) and 367.8 um (high-Q) tall. The signal enters at the left edge and leaves at the right.
+Both sections are drawn by one gdstk module, `layout/sections.py`, which `layout/biquad_lq.py` and `layout/biquad_hq.py` call with their unit counts (`make gds` writes `build/gds/`, never committed). Each measures 199.3 um wide, 383.9 um (low-Q) and 351.7 um (high-Q) tall. The signal enters at the left edge and leaves at the right.
 
 - Every cell uses one finger width. Each input device is split over four wells (inp, inm, inm, inp), each well holding half an input and half of the dummy that shares its net, each half ending in sources. A cell's two loads are interdigitated a, b, b, a in two-finger units, with their rppd bars beside them between two dummy bars, and every Activ lies between dummy poly lines tied to the row's supply.
 - The sense and reference devices of each slave are the same two-finger device in identical wells (outp, vcm, vcm, outm).
@@ -99,6 +103,8 @@ Both sections are drawn by one gdstk module, `layout/sections.py`, which `layout
 - p and m tracks run in mirrored order over equal lengths, with a supply track between tracks of different pairs. A ptap ring surrounds every PMOS row, slave and array, and every signal well is tapped at both ends. Every port is labelled on Metal3.
 
 ![biquad_lq layout](doc/plots/biquad_lq_layout.png) ![biquad_hq layout](doc/plots/biquad_hq_layout.png)
+
+Both plots are rendered from the built GDS with the kit's layer colours by `make layout-plots` (`scripts/layout_plot.py`).
 
 `signoff/biquad_lq.toml` and `signoff/biquad_hq.toml` (kind analog) each run the kit's KLayout DRC (no errors), Magic and netgen LVS, and the section's function row on its extraction. Magic's extraction rules for the kit hold no n-well capacitance, so the simulated netlist is Magic's extraction with the capacitance of every drawn well added from the kit's NWell to substrate junction (`scripts/well_loads.py`). LVS compares the layout with the circuits files less their cparasitic well estimates, which it would take for ideal capacitors, and it drops the dummy units, whose plates are both on vss. `scripts/layout_rules.py` measures two of the kit's rules on both GDS (LU.b and the space beside a wide line) and finds nothing.
 
@@ -117,18 +123,35 @@ make ci        # tables, synthesis and gate netlist check, tests, then signoff r
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges every row of `signoff/bukaf.toml` (the whole macro, kind models), `signoff/biquad_lq.toml` and `signoff/biquad_hq.toml` (the drawn sections, kind analog) against the specification's locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure stands in `signoff/pending`, and CI prints that list after each run.
+The project needs the `signoff` command, which judges every row of `signoff/bukaf.toml` (the whole macro, kind models), `signoff/biquad_lq.toml` and `signoff/biquad_hq.toml` (the drawn sections, kind analog) against the specification's locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure stands in `signoff/pending`, and CI prints that list after each run. The locked limits of the test buffer and the bias core (`signoff/test_buffer.limits.toml`, `signoff/bias_core.limits.toml`) are copied but have no configuration yet, because neither leaf is drawn. Their rows, and the drawn top, stand in `signoff/pending` as not built.
 
-Four planted faults are `[[fault]]` entries, each a patch under `tests/faults/` that sign-off applies to a copy. The figures in the last column come from the fault runs of `signoff run signoff/bukaf.toml` in CI (every corner of the row, high-Q biquad extracted) and, for the layout fault, of `signoff run signoff/biquad_hq.toml`:
+Four planted faults are `[[fault]]` entries, each a patch under `tests/faults/` that sign-off applies to a copy. The figures in the last column come from `signoff run signoff/bukaf.toml --only faults` on this revision (every corner of the row, both biquads extracted) and, for the layout fault, `signoff run signoff/biquad_hq.toml --only faults`. CI runs the same entries.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | slave_wells_swapped | the sense and reference wells of cm_slave swapped | startup_cm_final (the outputs end 275 to 322 mV off half the supply) |
-| bias_dac_half_dv_resistor | both segments of the lock's dV resistor at half length, so the lock doubles every cell's gm | cutoff_supply (no code reaches 1 MHz, the trim reports itself out of range and the cutoff is 17.7 to 221 % off) |
+| bias_dac_half_dv_resistor | both segments of the lock's dV resistor at half length, so the lock doubles every cell's gm | cutoff_supply (no code reaches 1 MHz, the trim reports itself out of range and the cutoff is 13.9 to 210 % off) |
 | biquad_hq_missing_well_tap | one pseudo-resistor's well tap left out of the layout | LVS |
 | trim_reg_sdo_wrong_end | sdo taken from the last bit shifted in instead of the first | logic_bench (1856 failed checks) |
 
-The lock fault also moves the model's figures: with it the model bench reads the trimmed cutoff 7.4 % (tt) and 4.4 % (fast_hot) away from the transistors', because at code 31 the loads then sit near the top of their window. At slow_cold it still agrees within 0.36 %. These model figures come from `signoff sim signoff/bukaf.toml model` at the three corners on a patched copy (extracted biquad_hq) and are not part of the fault entry.
+The lock fault also moves the model's figures: with it the model bench reads the trimmed cutoff 7.9 % (tt) and 5.0 % (fast_hot) away from the transistors', because the search stops at code 31, where the loads then sit near the top of their window. At slow_cold it stops at code 0 and the two still agree within 0.26 %. These model figures come from `signoff sim signoff/bukaf.toml model` at the three corners on a patched copy of this revision (both biquads extracted) and are not part of the fault entry.
+
+### Run time
+
+CI runs every configuration whole, and the spec check of `signoff/bukaf.toml` takes most of its time. The times below are the wall-clock times of the single-bench runs behind the results table, one `signoff sim` a bench and corner with eight of them sharing the 8 cores. The first eight (response, system and the first distortion run) started together with about 30 ngspice processes on the machine, so their times are up to twice what they take alone.
+
+| Bench | Runs a corner | Wall time a corner |
+|---|---|---|
+| response | 8 (the corner and its seven supply and temperature points, each trimmed) | 391 to 430 s, crowded |
+| response, 30 samples at slow_cold | 38 with the nominal points, two at a time | 2474 s |
+| system | 1 | 961 to 1062 s, crowded |
+| cmloop | 1 | 235 to 245 s |
+| startup | 1 | 194 to 199 s |
+| distortion | 1 | 171 to 172 s (445 s crowded) |
+| noise, bias, model, power | 1 | 101 to 124 s |
+| block (either section) | 1 | 61 to 70 s |
+| flow | 1 | 93 s |
+| logic | 1 | 1 s |
 
 ## Testbenches
 
@@ -136,7 +159,7 @@ Each analog testbench is a Python command under `benches/` that writes one ngspi
 
 ## Model
 
-`model/bukaf.va` writes both biquads as their integrator equations. Each cell's gm follows (W/W_replica)(34 + code)/(9 R) at the corner's R times its own measured lock factor, with its gm/gds and one pole, and every node has its capacitance. `make model` compiles it with OpenVAF, and `make all` depends on it. The model bench takes every parameter in one process from block decks of the lock, each cell size with its slave, the test buffer and the node capacitors at the corner, then trims the transistors and compares the model's cutoff with theirs at the trimmed code. Each corner takes about a minute. The remaining 0.35 % at tt is mostly the extraction's 10 to 15 fF couplings between the high-Q nodes, which the model takes as capacitance to ground (on the schematic section the two agree within 0.01 %). The model is differential only, and its HD3 is 4 to 5 dB lower than the transistors'.
+`model/bukaf.va` writes both biquads as their integrator equations. Each cell's gm follows (W/W_replica)(34 + code)/(9 R) at the corner's R times its own measured lock factor, with its gm/gds and one pole, and every node has its capacitance. `make model` compiles it with OpenVAF, and `make all` depends on it. The model bench takes every parameter in one process from block decks of the lock, each cell size with its slave, the test buffer and the node capacitors at the corner, then trims the transistors and compares the model's cutoff with theirs at the trimmed code. Each corner takes about a minute. The two agree within 0.31 % at tt, 0.33 % at slow_cold and 0.12 % at fast_hot (model bench, both sections extracted). On the schematic sections of the second revision they agreed within 0.01 %, so what is left comes from the extraction, whose couplings the model takes as capacitance to ground. The model is differential only, and its HD3 is 4.5 to 5.3 dB lower than the transistors' (model records of this revision).
 
 ## Trim procedure
 

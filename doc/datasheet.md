@@ -45,6 +45,49 @@ The register holds six bits. A word is shifted in MSB first on rising sclk and i
 | 5 | test_en | 0 | 1 turns on both test buffers (vdd_test must be up) |
 | 4:0 | code | 14 | DAC code, cutoff about (34 + code)/48 of the untrimmed design value |
 
+The trim register samples sdi into a six-bit shift register on every rising sclk, and a rising sle copies that shift register to the held word that drives test_en and code. rst_n clears both registers asynchronously. sclk need not run continuously and is normally held low between words.
+
+### Writing a word
+
+A word is shifted test_en first and code[0] last, one bit on each rising sclk. sle is raised once sclk is low after the sixth rising edge, either with sclk stopped or between two words with sclk running at full rate. sdo is the first bit of the shift register, so it changes after each rising sclk and the previous word reads back MSB first while the next one is shifted in.
+
+sle loads the last six bits shifted, whatever their number. The register has no bit counter, so a short or long word is loaded as it stands in the shift register. Five bits (00011) after the word 110101 load test_en 1, the last bit of the earlier word, and code 3, and a seven-bit word loses its first bit. The host must shift exactly six bits for each load.
+
+A reset swallows any rising sclk that comes before rst_n is released. The first bit of a word must therefore come on a rising edge at least t_rec after the release. A release just after a rising edge loses that edge, and with it test_en.
+
+### Timing
+
+The limits below are the interface's own. sle is high only while sclk is low. At 1 MHz it rises between the falling sclk edge and 250 ns before the next rising edge, and it falls by that rising edge.
+
+| Symbol | Parameter | Min | Max | Unit |
+|---|---|---|---|---|
+| f_sclk | sclk frequency | | 1 | MHz |
+| t_high, t_low | sclk high and low time | 500 | | ns |
+| t_su | sdi setup to rising sclk | 400 | | ns |
+| t_h | sdi hold after rising sclk | 100 | | ns |
+| t_lead | sixth rising sclk to rising sle | 500 | | ns |
+| t_trail | rising sle to the next rising sclk | 250 | | ns |
+| t_sle | sle high time | 250 | | ns |
+| t_rec | rst_n release to the first rising sclk | 500 | | ns |
+| t_rem | rising sclk in reset to rst_n release | 100 | | ns |
+| t_rec_sle | rst_n release to the first rising sle | 1000 | | ns |
+| t_rem_sle | rising sle in reset to rst_n release | 350 | | ns |
+| t_sdo | rising sclk to sdo valid | | 900 | ns |
+| t_load | rising sle to test_en and code valid | | 750 | ns |
+
+`flow/trim_reg/constraint.sdc` holds each limit. sclk is a 1 MHz clock and sle a clock of the same period rising half a period later, with a hold uncertainty of 250 ns from sclk that moves it to its latest edge. sdi and rst_n are input delays against rising sclk (600 and 500 ns at most, 100 ns at least), so the flow's STA makes the setup, hold, recovery and removal checks. The recovery check of the held register is moved to the next sle edge by a multicycle path, and its removal check stays at the edge before. sdo, test_en and code are output delays.
+
+### Figures from the flow
+
+The stock flow times the register against the interface limits at the kit's slow and fast Liberty corners (flow bench of this revision).
+
+| Row | Figure | Check |
+|---|---|---|
+| flow_setup_slack | 399.945 ns (slow) | t_su, 400 ns less 0.055 ns |
+| flow_hold_slack | 0.129 ns (fast) | the shift register's own chain, which no interface limit sets |
+
+The Liberty covers 1.08 to 1.32 V only, so these figures do not hold on the 0.55 to 0.65 V rail, where the cells are far slower. There the system bench runs the register at transistor level at every corner, with sclk at 1 MHz, sdi moving 20 ns after the falling sclk edge and sle rising a whole period after the sixth rising edge. The edges of the windows are exercised only by the logic bench, in Icarus without delays, which writes short and long words, pulses sle at the earliest and latest point with sclk running, and releases rst_n t_rem after a rising edge and t_rec before the first bit.
+
 ## Operating conditions
 
 | Parameter | Min | Typ | Max | Unit |
@@ -61,52 +104,81 @@ The register holds six bits. A word is shifted in MSB first on rising sclk and i
 | Test buffer load, each output | | | 10 | pF |
 | sclk | | | 1 | MHz |
 
-The operating load must be connected while the macro is trimmed, because the output load sits on the last integrating node. 20 fF more a side after trim moves the cutoff by 0.20 to 0.22 % (row cutoff_load_step), and the whole 200 fF by about 6 %.
+The operating load must be connected while the macro is trimmed, because the output load sits on the last integrating node. 20 fF more a side after trim moves the cutoff by 0.21 to 0.23 % (row cutoff_load_step), and the whole 200 fF by about 6 %.
 
 ## Electrical characteristics
 
 Every analog figure is taken after the production trim at 0.6 V and 27 C, in mission mode at the corner. The corners are tt (0.6 V, 27 C), slow_cold (ss transistors, wcs passives, 0.55 V, 0 C) and fast_hot (ff transistors, bcs passives, 0.65 V, 70 C). The source column says which netlist made each figure:
 
-- extracted: the high-Q biquad from its extracted layout with the drawn wells' capacitance added, every other block on its schematic with estimated well and wire capacitance;
+- extracted: both biquads from their extracted layout with the drawn wells' capacitance added, every other block on its schematic with estimated well and wire capacitance;
 - model: the Verilog-A model, with its parameters from block benches at the same corner.
 
-Figures come from `signoff sim signoff/bukaf.toml BENCH --corner tt,slow_cold,fast_hot --samples 0` runs of this revision (BENCH as named in the bench column), the mismatch row from `--corner slow_cold --samples 30` and the section row from `signoff sim signoff/biquad_hq.toml block`.
+Figures come from one `signoff sim signoff/bukaf.toml BENCH --corner CORNER --samples 0` run for each bench and corner of this revision (BENCH as named in the bench column), the mismatch row from `--corner slow_cold --samples 30` and the section rows from `signoff sim signoff/biquad_lq.toml block` and `signoff sim signoff/biquad_hq.toml block`.
 
 | Parameter | Conditions | Limit | tt | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Trimmed code | trim at 0.6 V, 27 C | | 14 | 24 | 5 | extracted | response |
-| Cutoff error (cutoff_supply) | 0.55, 0.6 and 0.65 V at 27 C, code held | 4 % | 1.96 % | 1.80 % | 1.81 % | extracted | response |
-| Cutoff error (cutoff_temperature) | 0 and 70 C at 0.55 and 0.65 V, code held | 8 % | 3.02 % | 2.80 % | 2.92 % | extracted | response |
-| Cutoff shift, 20 fF more a side after trim | | 0.5 % | 0.20 % | 0.22 % | 0.22 % | extracted | response |
-| Output common mode, worst node pair from vdd/2 | after trim | 40 mV | 1.1 mV | 2.6 mV | 3.9 mV | extracted | response |
-| Trim yield (trim_yield) | 30 fixed-seed mismatch samples | 28 of 30 | | 30 of 30 | | extracted | response |
-| Attenuation at 4 MHz (atten_4mhz, stretch) | | 44 dB | 47.9 dB | 48.0 dB | 47.6 dB | extracted | response |
-| HD3 (hd3) | 100 mVpp differential at 330 kHz from 10 kOhm | -38 dB | -51.1 dB | -51.4 dB | -49.9 dB | extracted | distortion |
-| HD3 | 100 mVpp at 330 kHz | | -55.1 dB | -56.5 dB | -53.6 dB | model | model records |
-| Amplitude for HD3 of -40 dB | 330 kHz | | 237 mVpp | 256 mVpp | 217 mVpp | model | model records |
-| Output noise (noise) | 10 kHz to 1.1 MHz, from .noise | 350 uV rms | 288.0 uV | 277.1 uV | 300.8 uV | extracted | noise |
-| Common-mode phase margin (cm_loop_pm) | worst of the lock, the master and four slaves, codes 0 and 31 | 45 deg | 62.4 deg | 65.3 deg | 56.9 deg | extracted | cmloop |
-| Common-mode settling (cm_settle) | supply ramp, outputs from either rail | 20 us | 5.8 us | 14.1 us | 4.1 us | extracted | startup |
-| Supply power (power) | 0.6 V, trimmed code, buffers off | 60 uW | 54.7 uW | | | extracted | power |
-| Function, whole macro (function_typical, function_corners) | trim_reg at transistor level, tones at 200 kHz and 2 MHz | 2 dB | 0.12 dB | 0.08 dB | 0.49 dB | extracted | system |
-| Function, high-Q section alone (biquad_hq_function) | | 2 dB | 0.06 dB | 0.04 dB | 0.19 dB | extracted | block (biquad_hq) |
-| Model agreement (model_agreement) | trimmed cutoff, same corner and code | 3 % | 0.34 % | 0.37 % | 0.09 % | model against extracted | model |
-| Cutoff range, codes 0 to 31 | mission mode at the corner | | 707 to 1359 kHz | 580 to 1113 kHz | 881 to 1698 kHz | model | model records |
-| Cutoff drift, 0 to 70 C at the corner's supply | trimmed code held | | 0.94 % | 0.96 % | 1.06 % | model | model records |
+| Trimmed code | trim at 0.6 V, 27 C | | 15 | 26 | 6 | extracted | response |
+| Cutoff error (cutoff_supply) | 0.55, 0.6 and 0.65 V at 27 C, code held | 4 % | 2.23 % | 1.70 % | 1.83 % | extracted | response |
+| Cutoff error (cutoff_temperature) | 0 and 70 C at 0.55 and 0.65 V, code held | 8 % | 3.21 % | 2.72 % | 3.24 % | extracted | response |
+| Cutoff shift, 20 fF more a side after trim | | 0.5 % | 0.23 % | 0.22 % | 0.21 % | extracted | response |
+| Output common mode, worst node pair from vdd/2 | after trim, at the corner | 40 mV | 1.0 mV | 2.6 mV | 3.8 mV | extracted | response |
+| Output common mode, worst node pair from vdd/2 | after trim, 0.55 and 0.65 V, 0 to 70 C | | 6.3 mV | 9.0 mV | 3.8 mV | extracted | response |
+| Trim yield (trim_yield) | 30 fixed-seed mismatch samples | 28 of 30 | | 30 of 30 (codes 22 to 31) | | extracted | response |
+| Attenuation at 4 MHz (atten_4mhz, stretch) | | 44 dB | 48.4 dB | 47.8 dB | 48.3 dB | extracted | response |
+| HD3 (hd3) | 100 mVpp differential at 330 kHz from 10 kOhm | -38 dB | -51.7 dB | -52.3 dB | -50.1 dB | extracted | distortion |
+| HD3 | 100 mVpp at 330 kHz | | -56.3 dB | -57.6 dB | -54.6 dB | model | model records |
+| Amplitude for HD3 of -40 dB | 330 kHz | | 253 mVpp | 273 mVpp | 230 mVpp | model | model records |
+| Output noise (noise) | 10 kHz to 1.1 MHz, from .noise | 350 uV rms | 277.7 uV | 265.4 uV | 290.6 uV | extracted | noise |
+| Common-mode phase margin (cm_loop_pm) | worst of the lock, the master and four slaves, codes 0 and 31 | 45 deg | 69.0 deg | 71.4 deg | 63.0 deg | extracted | cmloop |
+| Common-mode settling (cm_settle) | supply ramp, outputs from either rail | 20 us | 6.3 us | 14.7 us | 4.1 us | extracted | startup |
+| Supply power (power) | 0.6 V, trimmed code, buffers off | 60 uW | 54.5 uW | | | extracted | power |
+| Function, whole macro (function_typical, function_corners) | trim_reg at transistor level, tones at 200 kHz and 2 MHz | 2 dB | 1.48 dB | 1.05 dB | 1.12 dB | extracted | system |
+| Gain at 200 kHz, whole macro | | | -1.07 dB | -1.05 dB | -0.94 dB | extracted | system |
+| Function, low-Q section alone (biquad_lq_function) | | 2 dB | 0.97 dB | 0.68 dB | 0.83 dB | extracted | block (biquad_lq) |
+| Function, high-Q section alone (biquad_hq_function) | | 2 dB | 1.09 dB | 1.04 dB | 1.04 dB | extracted | block (biquad_hq) |
+| Model agreement (model_agreement) | trimmed cutoff, same corner and code | 3 % | 0.31 % | 0.33 % | 0.12 % | model against extracted | model |
+| Cutoff range, codes 0 to 31 | mission mode at the corner | | 680 to 1311 kHz | 560 to 1075 kHz | 849 to 1637 kHz | model | model records |
+| Cutoff drift, 0 to 70 C at the corner's supply | trimmed code held | | 1.16 % | 0.97 % | 1.09 % | model | model records |
 
-The function rows give the larger error of the 200 kHz and 2 MHz gains against the ideal Butterworth response. The model's cutoff is within 0.43 % of the transistors' at every code and within 0.49 % at every temperature of its records. The model is differential only, and its HD3 is 4 to 5 dB lower than the transistors', so its HD3 curve is an optimistic bound. Interpolated between the transistor points at 100 and 237 mVpp, the transistors reach -40 dB HD3 near 190 mVpp at tt.
+The function rows give the larger error of the 200 kHz and 2 MHz gains against the ideal Butterworth response. The model's cutoff is within 0.33 % of the transistors' at every code and at every temperature of its records. The model is differential only, and its HD3 is 4.5 to 5.3 dB lower than the transistors', so its HD3 curve is an optimistic bound. Interpolated in log amplitude between the transistor points at 100 and 253 mVpp, the transistors reach -40 dB HD3 near 195 mVpp at tt.
 
 The trim register is judged by its own benches, at one corner because they run in Icarus and in the kit's Liberty.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| logic_bench | 0 failures | 0 failures in 8397 checks on the RTL and 8397 on the gate netlist | logic |
+| logic_bench | 0 failures | 0 failures in 8774 checks on the RTL and 8774 on the gate netlist | logic |
 | logic_reset | 0 unknown outputs | 0 of 9 outputs unknown after reset, on both netlists | logic |
 | flow_violations | 0 | 0 (router DRC, antenna and the kit's KLayout deck) | flow |
 | flow_setup_slack | 0 ns | 399.945 ns (slow Liberty, 1.08 V, 125 C, 5 % derate) | flow |
 | flow_hold_slack | 0 ns | 0.129 ns (fast Liberty, 1.32 V, -40 C, 5 % derate) | flow |
 
 The kit's Liberty covers 1.08 to 1.32 V only, so the register's operation on the 0.55 to 0.65 V rail is shown by the system bench, which shifts in and reads back the trim word with trim_reg at transistor level at every corner.
+
+## Supply and common-mode rejection, offset
+
+The rail is shared with the chip's logic, so supply ripple reaches the filter. The inputs see vdd on their sources, so a supply step enters as a common-mode input, and only mismatch turns it differential. The nominal circuit is symmetric and reads -93.5 dB of differential PSRR at 10 kHz and 0 mV of offset, so the figures below come from mismatch samples. The specification has no row for them, and they gate nothing.
+
+They come from `make rejection`, which runs `signoff sim signoff/bukaf.toml rejection --corner tt,slow_cold,fast_hot --samples 8` (seeds 1 to 8 at each corner, both biquads extracted, every other block on its schematic) and writes the table with `python3 -m benches.rejection table`. Each sample is trimmed at 0.6 V and 27 C and read in mission mode at its corner, with the input common mode held at half the corner's supply. PSRR is the differential output over an AC on vdd, the common-mode rejection is the differential gain at 100 kHz over the differential output for a common-mode input, and the offset is the differential output at the operating point.
+
+| Figure | Corner | Median | Worst | Worst sample |
+|---|---|---|---|---|
+| Differential PSRR at 10 kHz (dB) | tt | -43.3 | -40.9 | seed 8 |
+| Differential PSRR at 10 kHz (dB) | slow_cold | -43.4 | -39.3 | seed 8 |
+| Differential PSRR at 10 kHz (dB) | fast_hot | -42.7 | -41.0 | seed 1 |
+| Differential PSRR at 1 MHz (dB) | tt | -31.5 | -26.0 | seed 7 |
+| Differential PSRR at 1 MHz (dB) | slow_cold | -30.1 | -25.2 | seed 7 |
+| Differential PSRR at 1 MHz (dB) | fast_hot | -31.7 | -26.2 | seed 7 |
+| Differential PSRR, highest from 10 kHz to 2 MHz (dB) | tt | -30.6 | -25.4 | seed 7, 873 kHz |
+| Differential PSRR, highest from 10 kHz to 2 MHz (dB) | slow_cold | -30.0 | -24.7 | seed 7, 873 kHz |
+| Differential PSRR, highest from 10 kHz to 2 MHz (dB) | fast_hot | -30.6 | -25.4 | seed 3, 796 kHz |
+| Common-mode to differential rejection at 100 kHz (dB) | tt | 39.8 | 31.3 | seed 1 |
+| Common-mode to differential rejection at 100 kHz (dB) | slow_cold | 39.2 | 30.8 | seed 1 |
+| Common-mode to differential rejection at 100 kHz (dB) | fast_hot | 40.2 | 32.0 | seed 1 |
+| DC differential output offset, magnitude (mV) | tt | 4.8 | 15.5 | seed 8 |
+| DC differential output offset, magnitude (mV) | slow_cold | 5.6 | 16.2 | seed 8 |
+| DC differential output offset, magnitude (mV) | fast_hot | 4.0 | 14.6 | seed 8 |
+
+The worst PSRR sits near 0.8 to 0.9 MHz, where the high-Q section peaks. The offset has a spread of about 5 mV and reaches 16 mV in one of the 24 samples.
 
 ## Trim procedure
 
@@ -126,17 +198,17 @@ The procedure is the Python package `bukaf.trim`. A tester's recorded sweep (col
 python3 -m bukaf.trim SWEEP.csv [--log trim.log]
 ```
 
-It prints one line for each step and then `trim code N` with the error in dB and exits 0, or prints `out of range: best code N` with the reason and exits 1. A missing or garbled sweep is an input error (exit 2). The benches run the same search through ngspice, so every sign-off figure is taken at the code that production would choose.
+It prints one line for each step and then `trim code N` with the error in dB and exits 0, or prints `out of range: best code N` with the reason and exits 1. Every other failure exits 2 with one line that names the file and the cause: a missing or garbled sweep, a ratio that rises with frequency, a log that cannot be written, or a frequency that the search needs (10 kHz and 1 MHz) and the sweep lacks. The replay never interpolates, and a recorded frequency matches within a relative 1e-6. The benches run the same search through ngspice, so every sign-off figure is taken at the code that production would choose.
 
 ## Model
 
-`model/bukaf.va` is a Verilog-A model of both biquads that OpenVAF compiles at build time. Each biquad is written as its integrator equations, in which each cell's gm follows the lock law, (W/W_replica)(34 + code)/(9 R) at the corner's R, times the cell's own measured lock factor, with its output conductance and one parasitic pole. W_replica is the 20 um replica device of the lock and 9 is the dV current in DAC units. The model bench takes these parameters in one process from block benches of the lock, each cell size with its slave, the test buffer and the node capacitances at the corner, then compares the model's trimmed cutoff with the transistors'.
+`model/bukaf.va` is a Verilog-A model of both biquads that OpenVAF compiles at build time. Each biquad is written as its integrator equations, in which each cell's gm follows the lock law, (W/W_replica)(34 + code)/(9 R) at the corner's R, times the cell's own measured lock factor, with its output conductance and one parasitic pole. W_replica is the 18.75 um replica device of the lock (4 of the cells' fingers) and 9 is the dV current in DAC units. The model bench takes these parameters in one process from block benches of the lock, each cell size with its slave, the test buffer and the node capacitances at the corner, then compares the model's trimmed cutoff with the transistors'.
 
 The model's records are make targets outside CI (`make model-records MODEL_RECORD_CORNERS=tt,slow_cold,fast_hot`, about 17 minutes). Each writes a note under `doc/records/` with its command, its corner and the source of its parameters, and compares the model with the transistors at the same code.
 
 ## Curves
 
-The response and noise curves come from the datasheet runs of the response and noise benches (`make datasheet-runs`, with the high-Q biquad extracted), and the cutoff and HD3 curves from the model's records at each corner (`make model-records`). `make datasheet-plots` draws all four.
+The response and noise curves come from the datasheet runs of this revision (`make datasheet-runs`, both biquads extracted, every other block on its schematic), and the cutoff and HD3 curves from its model records at each corner (`make model-records MODEL_RECORD_CORNERS=tt,slow_cold,fast_hot`, on the same netlist). `make datasheet-plots` draws all four. The passband sits about 1 dB low because of the sections' DC gain (Not met and not built, below).
 
 ![Magnitude response at the three corners with their trimmed codes (extracted)](plots/response_corners.png)
 
@@ -148,14 +220,15 @@ The response and noise curves come from the datasheet runs of the response and n
 
 ## Layout
 
-The high-Q biquad is drawn (192 x 269 um). Its input pairs are common-centroid in four n-wells, the slaves' sense pairs are matched to their reference pairs in the same way, and C1 and C2 are arrays of 63 and 32 equal cap_cmim units. It is clean in the kit's KLayout DRC and matches its schematic in netgen LVS. The low-Q biquad and the bias blocks are not drawn yet.
+Both biquads are drawn, each by a short gdstk script on one shared module, and each is clean in the kit's KLayout DRC and matches its schematic in netgen LVS. The low-Q section measures 199.3 x 383.9 um and the high-Q section 199.3 x 351.7 um. Every cell uses one finger width, each input is common-centroid over four n-wells, each cell's loads are interdigitated with their degeneration beside them, and each node pair has one array of equal cap_cmim units with its bridges and a dummy ring. In their extractions the largest coupling between filter nodes of different pairs is 1.24 fF and the largest p/m difference of a node's capacitance 0.21 %, in both sections (`scripts/extraction_figures.py`). The bias blocks, the test buffers, the register and the top level are not drawn yet.
 
-![Layout of the high-Q biquad](plots/biquad_hq_layout.png)
+![Layout of the low-Q biquad](plots/biquad_lq_layout.png) ![Layout of the high-Q biquad](plots/biquad_hq_layout.png)
 
 ## Not met and not built
 
 Every row of the specification is met at tt, slow_cold and fast_hot, so none is listed with a best figure here. The following are not built:
 
-- Only the high-Q biquad is drawn and extracted. The low-Q biquad, the bias blocks, the buffers and the register are simulated on their schematics with estimated well and wire capacitance, and the macro has no layout of its own.
+- Both biquads are drawn and extracted. The bias blocks, the buffers and the register are simulated on their schematics with estimated well and wire capacitance, and the macro has no layout or LEF of its own.
+- Each section's DC gain is 0.937, because the input cell can no longer be 7 % wider than the loop cell at one finger width and a multiple of four fingers. Most of the whole macro's shape error (1.05 to 1.48 dB) is this gain.
 - The register's density rules are left to the chip's fill.
 - The noise figures are from .noise only, since ngspice's devices are silent in transient.
