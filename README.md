@@ -125,7 +125,7 @@ make ci        # tables, synthesis and gate netlist check, tests, then signoff r
 
 The project needs the `signoff` command, which judges every row of `signoff/bukaf.toml` (the whole macro, kind models), `signoff/biquad_lq.toml` and `signoff/biquad_hq.toml` (the drawn sections, kind analog) against the specification's locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure stands in `signoff/pending`, and CI prints that list after each run. The locked limits of the test buffer and the bias core (`signoff/test_buffer.limits.toml`, `signoff/bias_core.limits.toml`) are copied but have no configuration yet, because neither leaf is drawn. Their rows, and the drawn top, stand in `signoff/pending` as not built.
 
-Four planted faults are `[[fault]]` entries, each a patch under `tests/faults/` that sign-off applies to a copy. The figures in the last column come from `signoff run signoff/bukaf.toml --only faults` on this revision (every corner of the row, both biquads extracted) and, for the layout fault, `signoff run signoff/biquad_hq.toml --only faults`. CI runs the same entries.
+Four planted faults are `[[fault]]` entries, each a patch under `tests/faults/` that sign-off applies to a copy. The figures in the last column come from the patched runs of `signoff run signoff/bukaf.toml --only faults` on this revision (every corner of the row, both biquads extracted) and, for the layout fault, of `signoff run signoff/biquad_hq.toml --only faults`. In the partial bukaf run the clean reference run of every row did not finish within sign-off's 60-minute limit, so that run gave no verdict on the three catches, and the verdicts are those of the whole runs in CI, which judge the same entries against their own spec check.
 
 | Fault | Slip | Caught by |
 |---|---|---|
