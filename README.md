@@ -138,20 +138,22 @@ The lock fault also moves the model's figures: with it the model bench reads the
 
 ### Run time
 
-CI runs every configuration whole, and the spec check of `signoff/bukaf.toml` takes most of its time. The times below are the wall-clock times of the single-bench runs behind the results table, one `signoff sim` a bench and corner with eight of them sharing the 8 cores. The first eight (response, system and the first distortion run) started together with about 30 ngspice processes on the machine, so their times are up to twice what they take alone.
+CI runs every configuration whole, and the spec check of `signoff/bukaf.toml` takes most of its time. In the whole CI run of the previous commit on a clean clone (8 cores, `.ci/run` 36.3 minutes in all) the spec check of bukaf took 1668 s and its faults check 277 s. The times of its runs, read from the run folders, were:
 
-| Bench | Runs a corner | Wall time a corner |
+| Bench | Runs | Time a run |
 |---|---|---|
-| response | 8 (the corner and its seven supply and temperature points, each trimmed) | 391 to 430 s, crowded |
-| response, 30 samples at slow_cold | 38 with the nominal points, two at a time | 2474 s |
-| system | 1 | 961 to 1062 s, crowded |
-| cmloop | 1 | 235 to 245 s |
-| startup | 1 | 194 to 199 s |
-| distortion | 1 | 171 to 172 s (445 s crowded) |
-| noise, bias, model, power | 1 | 101 to 124 s |
-| block (either section) | 1 | 61 to 70 s |
-| flow | 1 | 93 s |
-| logic | 1 | 1 s |
+| system | 3 | 640 to 730 s |
+| cmloop | 3 | 173 to 200 s |
+| startup | 3 | 162 to 170 s |
+| distortion | 3 | 119 to 127 s |
+| bias | 3 | 114 to 118 s |
+| model | 3 | 89 to 113 s |
+| response | 59 (each corner with its seven supply and temperature points, and 30 samples at slow_cold, every run trimmed) | 81 to 155 s |
+| noise | 3 | 82 to 96 s |
+| power, flow | 1 each | 84 and 85 s |
+| logic | 1 | under 1 s |
+
+Sign-off starts the runs in the order of the benches in the configuration. With the response bench first, the three system runs started 854 to 936 s into the check and ran alone for its last 470 s. The benches are now listed longest run first, so that the system runs start at once and the short response runs fill the cores around them. The benches themselves are unchanged.
 
 ## Testbenches
 
