@@ -138,7 +138,7 @@ The lock fault also moves the model's figures: with it the model bench reads the
 
 ### Run time
 
-CI runs every configuration whole, and the spec check of `signoff/bukaf.toml` takes most of its time. In the whole CI run of the previous commit on a clean clone (8 cores, `.ci/run` 36.3 minutes in all) the spec check of bukaf took 1668 s and its faults check 277 s. The times of its runs, read from the run folders, were:
+CI runs every configuration whole, and the spec check of `signoff/bukaf.toml` takes most of its time. Two whole CI runs on a clean clone of this revision (8 cores) took 36.3 and 35.6 minutes, over the 30 minutes that CI aims at. In the first, the spec check of bukaf took 1668 s and its faults check 277 s. The times of its runs, read from the run folders, were:
 
 | Bench | Runs | Time a run |
 |---|---|---|
@@ -153,7 +153,7 @@ CI runs every configuration whole, and the spec check of `signoff/bukaf.toml` ta
 | power, flow | 1 each | 84 and 85 s |
 | logic | 1 | under 1 s |
 
-Sign-off starts the runs in the order of the benches in the configuration. With the response bench first, the three system runs started 854 to 936 s into the check and ran alone for its last 470 s. The benches are now listed longest run first, so that the system runs start at once and the short response runs fill the cores around them. The benches themselves are unchanged.
+The system bench is the long pole. Sign-off starts the runs in the order of the rows of the locked limits, so the three system runs start 850 to 990 s into the check and run alone for its last 430 to 470 s. Listing the benches longest first in the configuration did not change that order (1638 s in the second run), and it was taken back. Shortening the system and response benches themselves is still open.
 
 ## Testbenches
 

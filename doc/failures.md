@@ -193,3 +193,7 @@ When the rows were split around the central trunk channel, the strips to the low
 ## sle modelled by source latency
 
 A first SDC for the register's timing table moved sle to its latest edge with a source latency on the sle clock. That also shifted the reference of the output delays on code and test_en and gave -249 ns of hold slack there. The window is now a hold uncertainty of 250 ns from sclk to sle, and the flow's slack rows are as before.
+
+## Bench order does not set the run order
+
+The spec check of the whole macro takes about 27 minutes on 8 cores, and for its last 430 to 470 s only the three system runs (640 to 730 s each) are left, because they start 850 to 990 s in. Listing the benches longest first in the configuration left the start times as they were (1668 s before, 1638 s after), since sign-off starts the runs in the order of the rows of the locked limits. The configuration was put back. CI took 35.6 to 36.3 minutes on this machine, and the benches themselves must become shorter to bring it under 30.
