@@ -5,7 +5,6 @@ import os
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import klayout.lay as lay
 
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
@@ -23,16 +22,14 @@ def render(gds, png, height_px):
         raise FileNotFoundError(f"no GDS {gds}")
     if not LAYER_PROPERTIES.is_file():
         raise FileNotFoundError(f"no layer properties {LAYER_PROPERTIES}")
-    layout = db.Layout()
-    layout.read(str(gds))
-    tops = layout.top_cells()
+    view = lay.LayoutView()
+    index = view.load_layout(str(gds), True)
+    tops = view.cellview(index).layout().top_cells()
     if len(tops) != 1:
         raise ValueError(f"{gds} has {len(tops)} top cells, not one")
     box = tops[0].dbbox()
     width, height = image_size(box.width(), box.height(), height_px)
 
-    view = lay.LayoutView()
-    view.load_layout(str(gds), True)
     view.load_layer_props(str(LAYER_PROPERTIES))
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
