@@ -8,7 +8,14 @@ include mk/datasheet.mk
 include mk/rejection.mk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PYTHON ?= python3
+
+# PROJECT PYTHON
+# The venv goes first on the exported PATH, so that the benches which signoff starts as
+# python3 run in it too. Setup makes it from the python3 that was first on PATH before.
+VENV := $(CURDIR)/build/venv
+HOST_PATH := $(PATH)
+export PATH := $(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python3
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
@@ -19,7 +26,8 @@ all: tables plots check-gates gds model
 # APT AND PIP PACKAGES
 setup:
 	apt-get update -qq
-	apt-get install -y -qq make rsync
+	apt-get install -y -qq make rsync python3-venv
+	test -x $(PYTHON) || PATH='$(HOST_PATH)' python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q pytest matplotlib numpy gdstk klayout
 
 # GATE NETLIST, rebuilt from the RTL and compared with the committed one
@@ -45,5 +53,6 @@ ci: all test layout-rules signoff
 crossings: all
 	$(PYTHON) scripts/crossings.py
 
+# The venv is kept, so that a clean build needs no new downloads
 clean:
-	rm -rf build
+	rm -rf $(filter-out $(VENV),$(abspath $(wildcard build/*)))

@@ -14,4 +14,4 @@ $(TRIM_REG_SYNTH): rtl/trim_reg.sv scripts/synth_trim_reg.tcl
 	TMPDIR=/tmp yosys -q -l build/rtl/trim_reg.synth.log -c scripts/synth_trim_reg.tcl
 
 $(TRIM_REG_GATES): $(TRIM_REG_SYNTH) scripts/gate_netlist.py
-	python3 scripts/gate_netlist.py $< -o $@
+	$(PYTHON) scripts/gate_netlist.py $< -o $@

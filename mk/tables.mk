@@ -11,7 +11,7 @@ tables: $(TABLE_CSV)
 
 # One run writes every table and both plots
 $(TABLE_CSV) $(addprefix build/plots/,$(TABLE_PLOTS)) &: scripts/gmid_tables.py
-	python3 scripts/gmid_tables.py --tables build/tables --plots build/plots
+	$(PYTHON) scripts/gmid_tables.py --tables build/tables --plots build/plots
 
 plots: $(addprefix doc/plots/,$(TABLE_PLOTS))
 

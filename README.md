@@ -115,8 +115,16 @@ Both plots are rendered from the built GDS with the kit's layer colours by `make
 Two commands set up a fresh machine and run everything:
 
 ```
-make setup     # apt and pip packages
+make setup     # apt packages, then the project's venv and its pip packages
 make ci        # tables, synthesis and gate netlist check, tests, then signoff run on each configuration
+```
+
+The Python packages (pytest, matplotlib, numpy, gdstk and klayout) live in a virtual environment in `build/venv`, which `make setup` makes from the `python3` first on PATH and fills with pip. This works on a distribution's own Python, which refuses a pip install into itself (PEP 668), as well as under pyenv or a user's build. On Debian the venv needs `python3-venv`, which setup installs. The Makefile puts `build/venv/bin` first on the PATH it exports, so every recipe, the tests and every bench that `signoff` starts as `python3` run in the venv. `make clean` keeps the venv. To use another Python, remove `build/venv` and run `make setup` again.
+
+A bench run by hand needs the same PATH, either by activating the venv or for one command:
+
+```
+PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/bukaf.toml power --corner tt --samples 0
 ```
 
 `make test` runs the tests alone. `signoff sim signoff/bukaf.toml BENCH --corner tt` runs one testbench at one corner while designing. `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives, outside CI (`doc/crossings.md`). Also outside CI, `make model-records MODEL_RECORD_CORNERS=tt,slow_cold,fast_hot` writes the model's long records (about 17 minutes), `make datasheet-runs` and then `make datasheet-plots` redraw the datasheet's curves, and `make flow` runs the register's flow into `build/flow`.
