@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-UNIT = "w=6.605u l=6.605u"
+UNIT = "w=6.495u l=6.495u"
 BEGIN = "* UNITS, typed out by scripts/cap_units.py"
 END = "* END OF UNITS"
 
