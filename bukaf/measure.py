@@ -282,6 +282,40 @@ def mean_power(t, currents_by_supply, volts_by_supply, t1, t2):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / (t2 - t1))
 
 
+# PORT CAPACITANCE
+def _complex_scalar(value, name):
+    array = _vector(np.atleast_1d(value) if value is not None else None, name, complex_ok=True)
+    if array.size != 1:
+        raise ValueError(f"{name} must hold one value, got {array.size}")
+    return complex(array[0])
+
+
+def port_capacitance(frequency, current, voltage):
+    """Capacitance of a port from its admittance at one frequency: Im(I/V) over omega, with I
+    the current into the port."""
+    frequency = _scalar(frequency, "frequency")
+    if frequency <= 0:
+        raise ValueError("frequency must be positive")
+    current = _complex_scalar(current, "current")
+    voltage = _complex_scalar(voltage, "voltage")
+    if voltage == 0:
+        raise ValueError("voltage is zero")
+    return (current / voltage).imag / (2 * math.pi * frequency)
+
+
+def mode_step(first, second):
+    """Largest change of a figure between two modes over the same ports, as (port, change),
+    each mode given as {port: value}."""
+    if not first or not second:
+        raise ValueError("a mode has no ports")
+    if set(first) != set(second):
+        raise ValueError(f"the modes name different ports: {sorted(first)} and {sorted(second)}")
+    changes = {port: abs(_scalar(first[port], f"{port} (first mode)")
+                         - _scalar(second[port], f"{port} (second mode)"))
+               for port in sorted(first)}
+    return worst(changes)
+
+
 # SELECTION
 def worst(values, larger_is_worse=True):
     if not values:

@@ -1,8 +1,9 @@
-# LAYOUT OF THE TWO BIQUADS
+# LAYOUT OF THE TWO BIQUADS AND THE TEST BUFFER
 SECTIONS := biquad_lq biquad_hq
-LAYOUT_GDS := $(SECTIONS:%=build/gds/%.gds)
-LVS_NETLIST := $(SECTIONS:%=build/lvs/%.spice)
-PEX_NETLIST := $(SECTIONS:%=build/pex/%.spice)
+LEAVES := $(SECTIONS) test_buffer
+LAYOUT_GDS := $(LEAVES:%=build/gds/%.gds)
+LVS_NETLIST := $(LEAVES:%=build/lvs/%.spice)
+PEX_NETLIST := $(LEAVES:%=build/pex/%.spice)
 LVS_CELLS := circuits/gm_cell.spice circuits/cm_slave.spice
 
 .PHONY: gds layout-rules
@@ -11,6 +12,9 @@ gds: $(LAYOUT_GDS) $(LVS_NETLIST) $(PEX_NETLIST)
 
 build/gds/%.gds: layout/%.py layout/sections.py scripts/cap_units.py
 	$(PYTHON) layout/$*.py $@
+
+build/gds/test_buffer.gds: layout/test_buffer.py
+	$(PYTHON) layout/test_buffer.py $@
 
 # Magic's extraction through sign-off, with the drawn wells' capacitance added. The extraction
 # runs on a copy of the configuration without its extracted key, which names this very file.
@@ -26,6 +30,11 @@ build/lvs/%.spice: circuits/%.spice $(LVS_CELLS)
 	mkdir -p $(@D)
 	awk 'tolower($$4) != "cparasitic"' $^ > $@
 
+# the test buffer holds no n-well estimate and no child cell
+build/lvs/test_buffer.spice: circuits/test_buffer.spice
+	mkdir -p $(@D)
+	cp $< $@
+
 layout-rules: $(LAYOUT_GDS)
 	for gds in $^; do $(PYTHON) scripts/layout_rules.py $$gds || exit 1; done
 
@@ -33,6 +42,6 @@ layout-rules: $(LAYOUT_GDS)
 .PHONY: layout-plots
 
 layout-plots: $(LAYOUT_GDS)
-	for cell in $(SECTIONS); do \
+	for cell in $(LEAVES); do \
 	  $(PYTHON) scripts/layout_plot.py build/gds/$$cell.gds -o doc/plots/$${cell}_layout.png || exit 1; \
 	done

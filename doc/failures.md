@@ -197,3 +197,7 @@ A first SDC for the register's timing table moved sle to its latest edge with a 
 ## Bench order does not set the run order
 
 The spec check of the whole macro takes about 27 minutes on 8 cores, and for its last 430 to 470 s only the three system runs (640 to 730 s each) are left, because they start 850 to 990 s in. Listing the benches longest first in the configuration left the start times as they were (1668 s before, 1638 s after), since sign-off starts the runs in the order of the rows of the locked limits. The configuration was put back. CI took 35.6 to 36.3 minutes on this machine, and the benches themselves must become shorter to bring it under 30.
+
+## Activ.nofill opened every gate in Magic's extraction
+
+The first drawing of the test buffer covered the whole cell with the kit's nofill layers. KLayout's DRC was clean, but LVS found ten devices with a gate net of their own each. Magic reads Activ.nofill (1/23) as an obstruction on its active plane, painted wherever there is no Activ, and that paint erases the poly outside the Activ, so every gate finger lost its bar and its contact. GatPoly.nofill and the metal nofill layers extract as they should. Activ.nofill is now drawn as the cell outline less the poly, and LVS matches. Any leaf that marks its rows with nofill must do the same.
