@@ -104,7 +104,8 @@ def run(corner):
                           f"vinp2 x2p cm dc 0 sin(0 {AMPLITUDE} {TONES[1]:.6g})")
              .replace("vinm sm cm dc 0 ac 0.5 180", f"vinm sm x2m dc 0 sin(0 {-AMPLITUDE} {TONES[0]:.6g})\n"
                       f"vinm2 x2m cm dc 0 sin(0 {-AMPLITUDE} {TONES[1]:.6g})") for line in lines]
-    session = bench.open_session(corner, lines)
+    # the transient starts from zero (uic), so no operating point is needed
+    session = bench.open_session(corner, lines, guess=False)
 
     # MISSION MODE at the corner, powered up from zero with the register in reset, then
     # loaded by its serial port; the operating point is not used, since its latches are

@@ -148,11 +148,49 @@ def transient_options(session):
     session.command("option method=gear reltol=1e-4")
 
 
-def open_session(corner, lines):
+GUESS_SUFFIX = " operating-point guess"
+
+
+def nodeset_lines(session, plot, per_line=20):
+    """.nodeset cards for every node voltage of an operating-point plot."""
+    values = []
+    for name in session.names(plot):
+        if "#" in name or "(" in name or name.lower() in ("time", "frequency", "temp-sweep"):
+            continue
+        value = float(np.real(session.vector(name, plot))[0])
+        if not np.isfinite(value):
+            raise NgspiceError(f"operating-point guess: {name} is {value}")
+        values.append(f"v({name})={value:.9g}")
+    if not values:
+        raise NgspiceError("operating-point guess: the plot holds no node voltage")
+    return [".nodeset " + " ".join(values[start:start + per_line])
+            for start in range(0, len(values), per_line)]
+
+
+def open_session(corner, lines, guess=True):
+    """A session on the deck. With guess, a copy of the deck is first solved in the trim's
+    first state (test mode at code 31), and the deck is loaded with that solution as its
+    .nodeset, so that later operating points start their Newton iterations near the answer.
+    From zero each operating point of the macro needs dynamic gmin stepping, about 3 s, against
+    0.3 to 0.6 s from the guess. The solution is still the deck's own, since ngspice frees the
+    nodes once it has converged with them held."""
     # ngspice takes one card a string, so entries that hold several lines are split
     lines = "\n".join(lines).splitlines()
     (corner.directory / "deck.spice").write_text("\n".join(lines) + "\n")
-    return Session(lines, corner.directory / "ngspice.log")
+    if not guess:
+        return Session(lines, corner.directory / "ngspice.log")
+
+    # OPERATING-POINT GUESS, from a copy of the deck under its own title
+    session = Session([lines[0] + GUESS_SUFFIX] + lines[1:], corner.directory / "ngspice.log")
+    test_mode(session, corner)
+    apply_code(session, 31)
+    plot = session.run("op")
+    nodesets = nodeset_lines(session, plot)
+    session.destroy(plot)
+    body = lines[:-1] if lines[-1].strip().lower() == ".end" else lines
+    (corner.directory / "nodeset.spice").write_text("\n".join(nodesets) + "\n")
+    session.load(body + nodesets + [".end"])
+    return session
 
 
 # MODES

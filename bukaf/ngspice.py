@@ -96,6 +96,8 @@ class Session:
         lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
         lib.ngSpice_CurPlot.restype = ctypes.c_char_p
         lib.ngSpice_AllPlots.restype = ctypes.POINTER(ctypes.c_char_p)
+        lib.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
+        lib.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
         lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self._lib = lib
@@ -237,6 +239,10 @@ class Session:
 
     def current_plot(self):
         return self._lib.ngSpice_CurPlot().decode()
+
+    def names(self, plot):
+        """Names of the vectors in a plot."""
+        return _string_list(self._lib.ngSpice_AllVecs(plot.encode()))
 
     def vector(self, name, plot=None):
         full = f"{plot}.{name}" if plot else name

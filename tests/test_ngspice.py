@@ -113,3 +113,18 @@ def test_ngspice_instrument(tmp_path):
 
     # plots are destroyed after each reading
     assert len(result["plots"]) <= 2
+
+
+def test_operating_point_guess(tmp_path):
+    for name in ("on", "off"):
+        (tmp_path / name).mkdir()
+    guessed = run_case("guess_on", tmp_path / "on")
+    plain = run_case("guess_off", tmp_path / "off")
+
+    # the guess is taken in test mode, the answer is the deck's own state
+    held = float(guessed["nodeset"].split("v(a)=")[1].split()[0])
+    assert held == pytest.approx(0.61, abs=0.05)
+    assert guessed["a"] == pytest.approx(plain["a"], abs=1e-6)
+    assert abs(held - guessed["a"]) > 0.02
+    assert guessed["title"] == plain["title"] == "* guessed operating point"
+    assert plain["nodeset"] == ""

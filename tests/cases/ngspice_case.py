@@ -145,5 +145,38 @@ def instrument():
             "plots": session.plots()}
 
 
+def guessed_op(guess):
+    # a diode whose current the test-mode pin raises, so that the guess (test mode) and the
+    # deck's own state (test_en low) differ by about 40 mV
+    from pathlib import Path
+    from bukaf import bench
+    corner = bench.Corner(name="tt", vdd=0.6, temp=27, vdd_test=1.2, directory=Path("."),
+                          header=Path("."), netlist=Path("."))
+    lines = ["* guessed operating point",
+             "vdd vdd 0 dc 0.6",
+             "vdt vdd_test 0 dc 1.2",
+             "vk_test_en k_test_en 0 dc 0",
+             *[f"vk_code{bit} k_code{bit} 0 dc 0" for bit in range(5)],
+             "r1 vdd a 10k",
+             "rtest k_test_en a 2k",
+             "d1 a 0 dmodel",
+             ".model dmodel d is=1e-14",
+             ".option reltol=1e-6",
+             ".end"]
+    session = bench.open_session(corner, lines, guess=guess)
+    plot = session.run("op")
+    nodeset = Path("nodeset.spice")
+    return {"a": float(session.vector("v(a)", plot)[0]), "title": session.title,
+            "nodeset": nodeset.read_text() if nodeset.exists() else ""}
+
+
+def guess_on():
+    return guessed_op(True)
+
+
+def guess_off():
+    return guessed_op(False)
+
+
 if __name__ == "__main__":
     print(json.dumps(globals()[sys.argv[1]]()))
