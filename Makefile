@@ -6,6 +6,7 @@ include mk/model.mk
 include mk/flow.mk
 include mk/datasheet.mk
 include mk/rejection.mk
+include mk/samples.mk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -1,0 +1,17 @@
+# TRIM OVER MISMATCH SAMPLES, outside CI: the response bench's fixed-seed samples at one corner
+# (CI runs the slow_cold samples for trim_yield), their codes in build/samples/CORNER.md
+SAMPLES_CONFIG ?= signoff/bukaf.toml
+SAMPLES_CORNER ?= fast_hot
+SAMPLES_COUNT ?= 30
+SAMPLES_JOBS ?= 6
+SAMPLES_DIR := build/samples
+SAMPLES_SIM = signoff sim $(SAMPLES_CONFIG) response --corner $(SAMPLES_CORNER) \
+  --samples $(SAMPLES_COUNT) -j $(SAMPLES_JOBS) --out $(SAMPLES_DIR)/$(SAMPLES_CORNER)
+
+.PHONY: trim-samples
+
+trim-samples: all
+	mkdir -p $(SAMPLES_DIR)
+	$(SAMPLES_SIM) | tee $(SAMPLES_DIR)/$(SAMPLES_CORNER).log
+	$(PYTHON) scripts/trim_samples.py $(SAMPLES_DIR)/$(SAMPLES_CORNER) --corner $(SAMPLES_CORNER) \
+	  --samples $(SAMPLES_COUNT) --command "$(SAMPLES_SIM)" -o $(SAMPLES_DIR)/$(SAMPLES_CORNER).md
