@@ -4,7 +4,9 @@
 .subckt biquad_lq inp inm outp outm vbp vngm vcm vdd vss
 
 * TRANSCONDUCTORS
-xgin inp inm n1p n1m ng1 vbp vdd vss gm_cell fingers=16
+* the input cell two fingers wider makes up the cells' output conductance, which costs each
+* section about 6 % of its DC gain, so that the two sections give about 0.99 at tt
+xgin inp inm n1p n1m ng1 vbp vdd vss gm_cell fingers=18
 xgdamp n1m n1p n1p n1m ng1 vbp vdd vss gm_cell fingers=12
 xgloop outm outp n1p n1m ng1 vbp vdd vss gm_cell fingers=16
 xgint n1p n1m outp outm ng2 vbp vdd vss gm_cell fingers=16

@@ -1,3 +1,4 @@
+import itertools
 import sys
 from pathlib import Path
 
@@ -31,6 +32,9 @@ VMIM = (129, 0)
 TOPVIA2 = (133, 0)
 TOPMETAL2 = (134, 0)
 LABEL = 25
+ACTIV_NOFILL = (1, 23)
+GATPOLY_NOFILL = (5, 23)
+NOMETFILLER = (160, 0)
 
 PORTS = ["inp", "inm", "outp", "outm", "vbp", "vngm", "vcm", "vdd", "vss"]
 SUPPLIES = ("vdd", "vss")
@@ -202,10 +206,11 @@ def mos(row, kind, width, length, diffusions, gates, well=None, rail=None):
 
 
 def rail(row, x0, x1):
-    """Metal1 under a PMOS row that takes every source to vdd, joined up at its left end."""
+    """Metal1 under a PMOS row that takes every source to vdd, joined up at both ends."""
     rect(METAL1, x0, row.y - 1.2, x1, row.y - 0.9)
-    rect(METAL1, x0, row.y - 1.2, x0 + 0.16, row.y)
-    row.strip(x0 + 0.08, row.y, "vdd")
+    for x in (x0, x1 - 0.16):
+        rect(METAL1, x, row.y - 1.2, x + 0.16, row.y)
+        row.strip(x + 0.08, row.y, "vdd")
 
 
 def bar(x, y, length, dummy=False):
@@ -244,61 +249,112 @@ def ring(x0, y0, x1, y1):
     rect(PSD, x1 - 0.33, y0 - 0.03, x1 + 0.03, y1 + 0.03)
 
 
+def nofill(x0, y0, x1, y1, devices=False):
+    """The kit's filler leaves the box alone: NoMetFiller for every metal and, over a device band,
+    Activ.nofill and GatPoly.nofill too. Magic reads those two as obstructions on its active plane,
+    which holds poly, and there they erase the poly and hide the substrate capacitance of every
+    wire above, so both keep 0.2 um off every drawn shape (no fill fits in those gaps)."""
+    rect(NOMETFILLER, x0, y0, x1, y1)
+    if not devices:
+        return
+    box = gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)))
+    drawn = [polygon for polygon in cell.polygons
+             if (polygon.layer, polygon.datatype) in (ACTIV, POLY, METAL1, METAL2, METAL3, METAL4)]
+    drawn = gdstk.offset(drawn, 0.2, join="miter")
+    for layer in (ACTIV_NOFILL, GATPOLY_NOFILL):
+        for polygon in gdstk.boolean(box, drawn, "not", layer=layer[0], datatype=layer[1]):
+            cell.add(polygon)
+
+
 # CELLS
 
-def gm_pmos(row, inp, inm, outp, outm, fingers):
-    """Four wells inp, inm, inm, inp; each holds half an input and half the dummy that shares its
-    well, and each half ends in sources."""
-    half = fingers // 4
+def gm_pmos(row, wells, fingers):
+    """One line of an input quad, two wells side by side. Each well holds half an input and half
+    the opposite dummy, which shares the well; wells: (well net, drain, dummy drain, mirrored).
+    With an odd count per well the Activ ends in the two drains and the halves meet on a source,
+    so no split is needed."""
+    count = fingers // 2
     first = row.x
     row.x += 0.5
-    for well, mirrored in ((inp, False), (inm, False), (inm, True), (inp, True)):
-        if mirrored and row.split is None:
-            rail(row, first, row.x - 1.8)
-            row.skip()
-            first = row.x
-            row.x += 0.5
-        drain, dummy_drain = (outm, outp) if well == inp else (outp, outm)
-        diffusions = ["vdd", drain] * half + ["vdd", dummy_drain] * half + ["vdd"]
-        gates = ["vbp"] * (2 * half) + ["vdd"] * (2 * half)
+    for well, drain, dummy_drain, mirrored in wells:
+        diffusions = ["vdd" if (count - k) % 2 == 0 else drain for k in range(count + 1)]
+        diffusions += [dummy_drain if k % 2 == 0 else "vdd" for k in range(count)]
+        gates = ["vbp"] * count + ["vdd"] * count
         if mirrored:
             diffusions, gates = diffusions[::-1], gates[::-1]
         mos(row, "p", WF, 0.5, diffusions, gates, well=well, rail="vdd")
         row.x += 1.8
-    rail(row, first, row.x - 1.8)
+    rail(row, first, row.x - 1.3)
+
+
+LOAD_PITCH = 2 * 2.38 + 0.3 + 2 * POLY_GAP + 2.0  # one two-finger unit and its dummy poly line
+
+
+def load_order(count, starts):
+    """Sides of the 2 count load units, the two half-rows starting at starts. The a, b, b, a
+    pattern is common-centroid for an even count a half; otherwise the interdigitated order
+    (no three alike in a row) whose p and m centroids lie closest is taken."""
+    places = [start + (k + 1) * LOAD_PITCH for start in starts for k in range(count)]
+    pattern = ["p" if n % 4 in (0, 3) else "m" for n in range(2 * count)]
+
+    def error(sides):
+        return abs(sum(x if side == "p" else -x for x, side in zip(places, sides)))
+
+    if count % 2 == 0 and error(pattern) < 1e-6:
+        return pattern
+    best = None
+    for chosen in itertools.combinations(range(2 * count), count):
+        sides = ["m"] * (2 * count)
+        for n in chosen:
+            sides[n] = "p"
+        if any(sides[n] == sides[n + 1] == sides[n + 2] for n in range(2 * count - 2)):
+            continue
+        if best is None or error(sides) < error(best) - 1e-9:
+            best = sides
+    return best
 
 
 def gm_nmos(row, name, outp, outm, ng, fingers):
-    """Two-finger load units of both sides interdigitated a, b, b, a with one dummy poly line
-    between units, then the two degeneration bars between dummy bars."""
-    row.x += 0.3
-    dummy_poly(row, LOAD_WIDTH, 2.0, "vss")
-    for n in range(fingers):
-        if n == fingers // 2:
+    """Two-finger load units of both sides interdigitated, one half-row each side of the trunks,
+    with a dummy unit at both ends of each half-row and one dummy poly line between units; then
+    the two degeneration bars between dummy bars."""
+    count = fingers // 2
+    starts = [row.x + 2.3]
+    if row.channel:
+        starts.append(max(row.x + 2.3 + (count + 2) * LOAD_PITCH, row.channel[1]) + 2.3)
+    else:
+        starts.append(starts[0] + (count + 2) * LOAD_PITCH)
+    sides = iter(load_order(count, starts))
+    for half in range(2):
+        if half:
             row.skip()
-            row.x += 0.3
-            dummy_poly(row, LOAD_WIDTH, 2.0, "vss")
-        side = "p" if n % 4 in (0, 3) else "m"
-        drain, source = (outp if side == "p" else outm), f"{name}_sl{side}"
-        row.x += POLY_GAP
-        pitch = 2.38
-        x0 = row.x
-        rect(ACTIV, x0, row.y, x0 + 2 * pitch + 0.3, row.y + LOAD_WIDTH)
-        for k, net in enumerate((source, drain, source)):
-            left = x0 + 0.07 + k * pitch
-            contacts(left - 0.07, row.y, left + 0.23, row.y + LOAD_WIDTH)
-            rect(METAL1, left, row.y, left + 0.16, row.y + LOAD_WIDTH)
-            row.strip(left + 0.08, row.y, net)
-        top = row.y + LOAD_WIDTH + 0.18
-        for k in range(2):
-            rect(POLY, x0 + 0.34 + k * pitch, row.y - 0.18, x0 + 2.34 + k * pitch, top)
-        rect(POLY, x0 + 0.34, top, x0 + 2.34 + pitch, top + 0.3)
-        middle = x0 + 1.34
-        rect(CONT, middle - 0.08, top + 0.07, middle + 0.08, top + 0.23)
-        rect(METAL1, middle - 0.08, top + 0.02, middle + 0.08, top + 0.28)
-        row.strip(middle, top + 0.02, ng)
-        row.x = x0 + 2 * pitch + 0.3 + POLY_GAP
+        row.x += 0.3
         dummy_poly(row, LOAD_WIDTH, 2.0, "vss")
+        for n in range(count + 2):
+            if n in (0, count + 1):
+                drain = source = gate = "vss"
+            else:
+                side = next(sides)
+                drain, source, gate = (outp if side == "p" else outm), f"{name}_sl{side}", ng
+            row.x += POLY_GAP
+            pitch = 2.38
+            x0 = row.x
+            rect(ACTIV, x0, row.y, x0 + 2 * pitch + 0.3, row.y + LOAD_WIDTH)
+            for k, net in enumerate((source, drain, source)):
+                left = x0 + 0.07 + k * pitch
+                contacts(left - 0.07, row.y, left + 0.23, row.y + LOAD_WIDTH)
+                rect(METAL1, left, row.y, left + 0.16, row.y + LOAD_WIDTH)
+                row.strip(left + 0.08, row.y, net)
+            top = row.y + LOAD_WIDTH + 0.18
+            for k in range(2):
+                rect(POLY, x0 + 0.34 + k * pitch, row.y - 0.18, x0 + 2.34 + k * pitch, top)
+            rect(POLY, x0 + 0.34, top, x0 + 2.34 + pitch, top + 0.3)
+            middle = x0 + 1.34
+            rect(CONT, middle - 0.08, top + 0.07, middle + 0.08, top + 0.23)
+            rect(METAL1, middle - 0.08, top + 0.02, middle + 0.08, top + 0.28)
+            row.strip(middle, top + 0.02, gate)
+            row.x = x0 + 2 * pitch + 0.3 + POLY_GAP
+            dummy_poly(row, LOAD_WIDTH, 2.0, "vss")
     row.reach(row.y + LOAD_WIDTH + 0.5)
 
     # DEGENERATION, dummy, p, m, dummy from the top
@@ -321,24 +377,21 @@ def gm_nmos(row, name, outp, outm, ng, fingers):
 
 
 def slave(row, name, outp, outm, ng):
-    """Sense and reference devices drawn alike, each in its own well (outp, vcm, vcm, outm), the
-    pseudo-resistor pair in two wells, then the NMOS mirror."""
+    """Mirrored about its own middle: the pseudo-resistor pair outside, then the sense devices and
+    the reference devices in the middle, each in its own well (ng, outp, vcm, vcm, outm, vngm),
+    all drawn alike; the NMOS mirror lies beyond the trunks."""
     sense = f"{name}_sense"
+    mos(row, "p", 2.0, 0.5, [ng, "vngm"], ["vngm"], well=ng)
+    row.x += 1.3
     first = row.x
     row.x += 0.5
-    for number, well in enumerate((outp, "vcm", "vcm", outm)):
-        if number == 2:
-            rail(row, first, row.x - 1.8)
-            row.skip()
-            first = row.x
-            row.x += 0.5
+    for well in (outp, "vcm", "vcm", outm):
         drain = sense if well != "vcm" else ng
         mos(row, "p", 2.0, 1.0, ["vdd", drain, "vdd"], ["vbp", "vbp"], well=well, rail="vdd")
         row.x += 1.8
-    rail(row, first, row.x - 1.8)
-    mos(row, "p", 2.0, 0.5, [ng, "vngm"], ["vngm"], well=ng)
-    row.x += 1.8
+    rail(row, first, row.x - 1.3)
     mos(row, "p", 2.0, 0.5, ["vngm", ng], [ng], well="vngm")
+    row.skip()
     row.x += 1.5
     mos(row, "n", 2.6, 8.0, [sense, "vss", ng], [sense, sense])
     row.x += 0.5
@@ -555,6 +608,7 @@ def tie_array(outline, vss_x):
     x0, y0, x1, y1 = outline
     left = min(x0 - 1.0, -1.0)
     ring(left, y0 - 1.2, x1 + 1.0, y1 + 1.2)
+    nofill(left, y0 - 1.2, x1 + 1.0, y1 + 1.2)
     middle = snap((y0 + y1) / 2)
     rect(METAL5, vss_x - 0.4, middle - 1.0, x0 + 0.5, middle + 1.0)
     square(VIA4, vss_x, middle, 0.19)
@@ -568,7 +622,8 @@ def tie_array(outline, vss_x):
 
 def section(name):
     """Both biquads: node-1 array at the bottom, then the node-1 cells and slave, the integrator
-    cell and the node-2 slave, and the node-2 array at the top."""
+    cell and the node-2 slave, and the node-2 array at the top. Every gm_cell has a row of loads
+    split by the central trunks and its input quad on two rows left of them."""
     global cell
     groups = {1: [0, 0], 2: [0, 0]}
     for prefix, top, bottom, count in SECTIONS[name]:
@@ -576,19 +631,22 @@ def section(name):
             groups[1 if top.startswith("n1") else 2][bottom.startswith("ng")] += count
 
     cells = {  # inp, inm, outp, outm, ng, fingers
-        "xgin": ("inp", "inm", "n1p", "n1m", "ng1", 16),
+        "xgin": ("inp", "inm", "n1p", "n1m", "ng1", 18 if name == "biquad_lq" else 16),
         "xgdamp": ("n1m", "n1p", "n1p", "n1m", "ng1", 12),
         "xgloop": ("outm", "outp", "n1p", "n1m", "ng1", 16),
         "xgint": ("n1p", "n1m", "outp", "outm", "ng2", 16),
     }
     slaves = {"xcm1": ("n1p", "n1m", "ng1"), "xcm2": ("outp", "outm", "ng2")}
 
-    def pmos_row(key, flip=False):
+    # the quad's two rows are point images: inp, inm below and inm, inp above, mirrored
+    def pmos_rows(key):
         inp, inm, outp, outm, ng, fingers = cells[key]
-        order = ["vss", outp, "vdd", outm, "vss", inp, "vbp", inm, "vdd"]
-        if flip:
-            order = ["vss", outm, "vdd", outp, "vss", inm, "vbp", inp, "vdd"]
-        return order, lambda row: gm_pmos(row, inp, inm, outp, outm, fingers)
+        lower = [(inp, outm, outp, False), (inm, outp, outm, False)]
+        upper = [(inm, outp, outm, True), (inp, outm, outp, True)]
+        return [(["vss", outp, "vdd", outm, "vss", inp, "vbp", inm, "vss"],
+                 lambda row: gm_pmos(row, lower, fingers)),
+                (["vss", outm, "vdd", outp, "vss", inm, "vbp", inp, "vss"],
+                 lambda row: gm_pmos(row, upper, fingers))]
 
     def nmos_row(key, flip=False):
         inp, inm, outp, outm, ng, fingers = cells[key]
@@ -602,19 +660,19 @@ def section(name):
         order = ["vdd", f"{key}_sense", ng, "vngm", "vss", outp, "vbp", outm, "vss", "vcm", "vdd"]
         return order, lambda row: slave(row, key, outp, outm, ng)
 
-    # which half of a pair takes the lower track alternates between rows, so that both halves
-    # carry the same strip lengths
-    rows = [nmos_row("xgin"), pmos_row("xgin"), nmos_row("xgdamp", True), pmos_row("xgdamp"),
-            slave_row("xcm1"), nmos_row("xgloop", True), pmos_row("xgloop", True), pmos_row("xgint"),
+    # which half of a pair takes the lower track alternates between the load rows, so that both
+    # halves carry the same strip lengths
+    rows = [nmos_row("xgin"), *pmos_rows("xgin"), nmos_row("xgdamp", True), *pmos_rows("xgdamp"),
+            slave_row("xcm1"), nmos_row("xgloop", True), *pmos_rows("xgloop"), *pmos_rows("xgint"),
             nmos_row("xgint", True), slave_row("xcm2")]
 
-    # a dry run finds the middle of the rows, where the central trunks pass
+    # a dry run finds where the trunks can pass: beyond the left half of every row
     cell = gdstk.Cell("scratch")
     split = 0.0
     for order, build in rows:
         row = Row(0.0)
         build(row)
-        split = max(split, row.split)
+        split = max(split, row.x if row.split is None else row.split)
     cell = gdstk.Cell(name)
     wells.clear()
     channel = (snap(split + 0.5), snap(split + 0.5 + len(CENTRE) * TRUNK_PITCH + 1.0))
@@ -638,6 +696,7 @@ def section(name):
         reach(vss_x, level)
     vias += found
     y = edge + 1.8
+    bottom = y
 
     # CELL ROWS
     right = 0.0
@@ -649,6 +708,8 @@ def section(name):
         top, found = bank(row, order, trunks, (-0.85, row.x + 0.85))
         vias += found
         ring(-1.0, y, row.x + 1.0, top + 0.8)
+        nofill(-1.0, y, row.x + 1.0, top + 0.8)
+        nofill(-0.7, y + 0.3, row.x + 0.7, row.top + 0.3, devices=True)
         y = top + 0.8 + 0.6
 
     # OUTPUTS to the right edge on Metal4, below the node-2 array
@@ -669,6 +730,7 @@ def section(name):
         via34(width - 0.2, level)
         rect(METAL3, width - 0.6, level - 0.2, width, level + 0.2)
         cell.add(gdstk.Label(net, (width - 0.2, level), layer=METAL3[0], texttype=LABEL))
+    nofill(channel[0], y, width, edge)
 
     # TRUNKS
     for x, level in vias:
@@ -681,6 +743,9 @@ def section(name):
         rect(METAL3, x - 0.18, low - 0.2, x + 0.18, high + 0.2)
         if net in PORTS and net not in ("outp", "outm"):
             cell.add(gdstk.Label(net, (x, snap((low + high) / 2)), layer=METAL3[0], texttype=LABEL))
+    nofill(channel[0], bottom, channel[1], y)
+    left = min(x for x, _ in trunks)
+    nofill(left - 0.5, bottom, -1.0, y)
     return cell
 
 

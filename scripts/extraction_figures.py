@@ -1,9 +1,9 @@
-"""Prints the cross-pair coupling and the p/m capacitance balance of a section's extracted netlist.
+"""Prints the cross-pair coupling, the p/m capacitance balance and the p/m supply coupling of a section's extracted netlist.
 
 A node's total counts every capacitor in the netlist that touches it once: the extracted wiring
 (C lines), the added well loads, cap_cmim units (valued from w and l by the kit's cmim_core
 model) and cparasitic instances. The devices' own junction and gate capacitance is not in the
-netlist and is left out."""
+netlist and is left out. A node's coupling to a supply counts every capacitor between the two."""
 
 import argparse
 import math
@@ -12,8 +12,10 @@ import sys
 from pathlib import Path
 
 PAIRS = [("inp", "inm"), ("n1p", "n1m"), ("outp", "outm")]
+SUPPLIES = ("vdd", "vss")
 COUPLING_TARGET = 2e-15
 MISMATCH_TARGET = 1.0  # percent of the mean of the two halves
+SUPPLY_TARGET = 1e-15
 
 # cmim_core: area and perimeter terms
 CMIM_AREA = 1.5e-15  # F/um2
@@ -198,6 +200,27 @@ def figures(capacitors):
             "mismatch": worst_balance[0], "mismatch_pair": worst_balance[1:]}
 
 
+def supply_figures(capacitors):
+    """For each pair and supply, the p/m difference of the halves' coupling to that supply."""
+    filter_nodes = {net for pair in PAIRS for net in pair}
+    coupled = {}
+    for _, first, second, farads in capacitors:
+        for net, other in ((first, second), (second, first)):
+            if net in filter_nodes and other in SUPPLIES:
+                coupled[(net, other)] = coupled.get((net, other), 0.0) + farads
+    missing = [supply for supply in SUPPLIES if not any(other == supply for _, other in coupled)]
+    if missing:
+        raise NetlistError(f"no capacitor joins {', '.join(missing)} to a filter node")
+
+    differences = {}
+    for plus, minus in PAIRS:
+        for supply in SUPPLIES:
+            differences[(plus, minus, supply)] = abs(coupled.get((plus, supply), 0.0)
+                                                     - coupled.get((minus, supply), 0.0))
+    worst = max(differences, key=lambda key: (differences[key], key))
+    return {"differences": differences, "supply": differences[worst], "supply_pair": worst}
+
+
 def report(found, path, cell):
     totals = found["totals"]
     coupling_met = found["coupling"] <= COUPLING_TARGET
@@ -212,9 +235,17 @@ def report(found, path, cell):
                  f"target {COUPLING_TARGET * 1e15:g} fF, {'met' if coupling_met else 'missed'}")
     lines.append(f"largest p/m difference          {found['mismatch']:.3f} % ({plus}/{minus}), "
                  f"target {MISMATCH_TARGET:g} %, {'met' if mismatch_met else 'missed'}")
+    supply_met = found["supply"] <= SUPPLY_TARGET
+    for plus, minus in PAIRS:
+        lines.append(f"  {plus}/{minus} coupling to supplies, p/m difference  "
+                     + "   ".join(f"{supply} {found['differences'][(plus, minus, supply)] * 1e15:.3f} fF"
+                                  for supply in SUPPLIES))
+    plus, minus, supply = found["supply_pair"]
+    lines.append(f"largest p/m supply difference   {found['supply'] * 1e15:.3f} fF ({plus}/{minus} to {supply}), "
+                 f"target {SUPPLY_TARGET * 1e15:g} fF, {'met' if supply_met else 'missed'}")
     lines.append("Totals hold the netlist's capacitors only, not the devices' own junction "
                  "and gate capacitance.")
-    return "\n".join(lines), coupling_met and mismatch_met
+    return "\n".join(lines), coupling_met and mismatch_met and supply_met
 
 
 def main(argv=None):
@@ -223,7 +254,9 @@ def main(argv=None):
     parser.add_argument("--cell", required=True)
     args = parser.parse_args(argv)
     try:
-        found = figures(read_capacitors(Path(args.netlist).read_text(), args.cell))
+        capacitors = read_capacitors(Path(args.netlist).read_text(), args.cell)
+        found = figures(capacitors)
+        found.update(supply_figures(capacitors))
     except (OSError, UnicodeDecodeError, NetlistError) as error:
         print(f"extraction_figures: {args.netlist}: {error}", file=sys.stderr)
         return 2

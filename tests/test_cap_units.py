@@ -17,8 +17,8 @@ def test_units_follow_the_table():
     assert "xold a vss cap_cmim w=1u l=1u" not in lines
     wanted = sum(count for *_, count in cap_units.SECTIONS["biquad_hq"]) + cap_units.DUMMIES["biquad_hq"]
     assert len(units) == wanted
-    assert "xc1p1 n1p vss cap_cmim w=6.605u l=6.605u" in units
-    assert "xb1m1 n1m ng1 cap_cmim w=6.605u l=6.605u" in units
+    assert "xc1p1 n1p vss cap_cmim w=6.495u l=6.495u" in units
+    assert "xb1m1 n1m ng1 cap_cmim w=6.495u l=6.495u" in units
     assert lines[0] == ".subckt biquad_hq a b" and lines[-1] == ".ends biquad_hq"
 
 

@@ -119,17 +119,94 @@ def test_continuation_lines_are_joined():
     assert measure(text)["totals"]["n1p"] == pytest.approx(159.7e-15)
 
 
+# SUPPLY COUPLING
+def supplies(text):
+    return figures.supply_figures(figures.read_capacitors(text, "biquad"))
+
+
+def test_supply_differences_of_every_pair():
+    found = supplies(case("supply_met"))["differences"]
+    wanted = {("inp", "inm", "vdd"): 0.9, ("inp", "inm", "vss"): 0.4, ("n1p", "n1m", "vdd"): 0.0,
+              ("n1p", "n1m", "vss"): 0.0, ("outp", "outm", "vdd"): 0.0, ("outp", "outm", "vss"): 0.8}
+    assert {key: value * 1e15 for key, value in found.items()} == pytest.approx(wanted, abs=1e-9)
+
+
+@pytest.mark.parametrize("name, difference, pair", [
+    ("supply_met", 0.9, ("inp", "inm", "vdd")),
+    ("supply_vss", 1.1, ("outp", "outm", "vss")),
+    ("supply_vdd", 1.2, ("n1p", "n1m", "vdd"))])
+def test_largest_supply_difference_is_picked(name, difference, pair):
+    for text in (case(name), reversed_body(case(name)), mirrored(case(name))):
+        found = supplies(text)
+        assert found["supply"] == pytest.approx(difference * 1e-15)
+        assert found["supply_pair"] == pair
+
+
+def test_supply_coupling_counts_both_orders_of_a_line():
+    text = case("supply_met").replace("Cv1 inm vdd 10.9f", "Cv1 vdd inm 10.9f")
+    assert supplies(text)["supply"] == pytest.approx(0.9e-15)
+
+
+def test_coupling_to_another_net_is_no_supply_coupling():
+    text = case("supply_met").replace("Cv1 inm vdd 10.9f", "Cv1 inm vbp 10.9f\nCv9 inm vdd 10.0f")
+    assert supplies(text)["differences"][("inp", "inm", "vdd")] == pytest.approx(0.0, abs=1e-21)
+
+
+@pytest.mark.parametrize("supply, text", [
+    ("vdd", lambda: case("supply_absent")),
+    ("vss", lambda: case("supply_met").replace("vss", "gnd")),
+    ("vdd", lambda: case("met"))])
+def test_missing_supply_fails(supply, text):
+    with pytest.raises(figures.NetlistError, match=f"no capacitor joins {supply}"):
+        supplies(text())
+
+
 # COMMAND LINE
-@pytest.mark.parametrize("name, code, coupling, mismatch", [
-    ("met", 0, "1.900 fF (n1p-outm), target 2 fF, met", "0.900 % (outp/outm), target 1 %, met"),
-    ("coupling", 1, "2.100 fF (n1p-outm), target 2 fF, missed", "0.900 % (outp/outm), target 1 %, met"),
-    ("mismatch", 1, "1.900 fF (n1p-outm), target 2 fF, met", "1.100 % (inp/inm), target 1 %, missed")])
-def test_command_line_verdicts(name, code, coupling, mismatch):
-    result = run(CASES / f"extraction_{name}.spice")
+def changed(tmp_path, old, new):
+    text = case("supply_met")
+    assert old in text
+    path = tmp_path / "case.spice"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+MET_LINES = ["1.900 fF (n1p-outm), target 2 fF, met", "0.900 % (outp/outm), target 1 %, met",
+             "0.900 fF (inp/inm to vdd), target 1 fF, met"]
+
+
+@pytest.mark.parametrize("name, change, code, lines", [
+    ("supply_met", None, 0, MET_LINES),
+    ("supply_met", ("Cw0 n1p outm 1.9f", "Cw0 n1p outm 2.1f"), 1,
+     ["2.100 fF (n1p-outm), target 2 fF, missed", "0.699 % (outp/outm), target 1 %, met"]),
+    ("supply_met", ("Cw5 inm vss 48.8f", "Cw5 inm vss 49.4f"), 1,
+     ["1.639 % (inp/inm), target 1 %, missed", "0.900 fF (inp/inm to vdd), target 1 fF, met"]),
+    ("supply_vss", None, 1, MET_LINES[:2] + ["1.100 fF (outp/outm to vss), target 1 fF, missed"]),
+    ("supply_vdd", None, 1, MET_LINES[:2] + ["1.200 fF (n1p/n1m to vdd), target 1 fF, missed"])])
+def test_command_line_verdicts(tmp_path, name, change, code, lines):
+    path = changed(tmp_path, *change) if change else CASES / f"extraction_{name}.spice"
+    result = run(path)
     assert result.returncode == code, result.stderr
-    assert coupling in result.stdout
-    assert mismatch in result.stdout
+    for line in lines:
+        assert line in result.stdout
+    assert "inp/inm coupling to supplies, p/m difference  vdd 0.900 fF   vss" in result.stdout
     assert "junction" in result.stdout
+
+
+@pytest.mark.parametrize("name", ["met", "supply_absent"])
+def test_netlists_without_supply_coupling_fail(name):
+    result = run(CASES / f"extraction_{name}.spice")
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert "no capacitor joins vdd to a filter node" in result.stderr
+
+
+def test_missing_pair_fails(tmp_path):
+    path = tmp_path / "case.spice"
+    path.write_text("".join(line for line in case("supply_met").splitlines(keepends=True)
+                            if not line.startswith("C") or " outm " not in line))
+    result = run(path)
+    assert result.returncode == 2
+    assert "no capacitor on outm" in result.stderr
 
 
 @pytest.mark.parametrize("name", ["garbled", "truncated", "absent"])

@@ -268,7 +268,8 @@ def _schematic(name):
 def test_cell_sizes_of_the_schematic_sections():
     cell_header = _schematic("gm_cell")[0]
     assert fit.cell_sizes(_schematic("biquad_lq")[1], cell_header) == {
-        "in": (4.6875e-6, 16), "damp": (4.6875e-6, 12), "loop": (4.6875e-6, 16), "int": (4.6875e-6, 16)}
+        "in": (4.6875e-6, 18), "damp": (4.6875e-6, 12), "loop": (4.6875e-6, 16), "int": (4.6875e-6, 16)}
+    assert fit.cell_sizes(_schematic("biquad_hq")[1], cell_header)["in"] == (4.6875e-6, 16)
     assert fit.cell_sizes(_schematic("biquad_hq")[1], cell_header)["damp"] == (4.6875e-6, 12)
 
 
@@ -311,7 +312,7 @@ def test_blocks_read_the_schematic_structure(tmp_path):
     assert lq["slaves"] == {"n1": 1, "out": 1}
     assert structure["buffers"] == {"in": 1, "out": 1}
     assert structure["standard"] == (4.6875e-6, 16)
-    assert set(structure["size_prefix"]) == {(4.6875e-6, 16), (4.6875e-6, 12)}
+    assert set(structure["size_prefix"]) == {(4.6875e-6, 16), (4.6875e-6, 12), (4.6875e-6, 18)}
 
     # every node pair with capacitors of its own gets a drive in the node deck
     prefixes = [prefix for prefix, _ in bench_model._node_copies(structure)]

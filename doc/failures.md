@@ -201,3 +201,11 @@ The spec check of the whole macro takes about 27 minutes on 8 cores, and for its
 ## Activ.nofill opened every gate in Magic's extraction
 
 The first drawing of the test buffer covered the whole cell with the kit's nofill layers. KLayout's DRC was clean, but LVS found ten devices with a gate net of their own each. Magic reads Activ.nofill (1/23) as an obstruction on its active plane, painted wherever there is no Activ, and that paint erases the poly outside the Activ, so every gate finger lost its bar and its contact. GatPoly.nofill and the metal nofill layers extract as they should. Activ.nofill is now drawn as the cell outline less the poly, and LVS matches. Any leaf that marks its rows with nofill must do the same.
+
+## Metal and GatPoly nofill hid wiring capacitance in Magic's extraction
+
+Marking the sections' rows, arrays and trunks with every nofill layer (Activ.nofill less the poly, GatPoly.nofill and Metal1.nofill to TopMetal2.nofill) left LVS matched, but the extraction lost a quarter of the input nodes' capacitance (inp 96.5 fF without the marks, 71.9 fF with them) and nearly all lateral coupling (1.26 fF between pairs fell to 0.07 fF). Magic reads each of these layers as an obstruction painted wherever its own layer is absent, and the obstruction takes the place of the space across which Magic computes sidewall and fringe capacitance. GatPoly.nofill alone still cost 0.9 fF on inp, and Activ.nofill less the poly 3 fF. The metals are now marked with NoMetFiller (160/0), which the kit's metal and top-metal fillers honour and Magic keeps on a plane of its own. Activ.nofill and GatPoly.nofill cover only the device band of each row and keep 0.2 um off every drawn Activ, poly and metal shape, so no fill fits in the gaps. The extraction then reads within 0.06 fF of the unmarked one on every filter node.
+
+## Checkerboard capacitor arrays cost trim range and supply balance
+
+A plan with p and m units alternating along every row and up every column put both centroids within 0.3 um of each other in every array. Its top plates could no longer share a TopMetal1 strap a row, so two TopMetal2 combs (p from the left, m from the right, a 2 um lane of each net along every row) joined them. The lanes and the plates' new side-by-side neighbours raised the p-m coupling of the high-Q node 1 from 97 to 363 fF and of the low-Q output from 162 to 582 fF. The nominal sample then trimmed to code 18 at tt instead of 14, the high-Q section's shape error was 1.61 dB against 1.07 dB with the row plan, and the p and m halves of node 1 and the outputs differed by 2.4 to 5.3 fF in their coupling to vss. Swapping the lanes from row to row, so that facing lanes carry one net, still left 297 and 474 fF of p-m coupling and 5 to 8 fF of vss difference. The arrays were put back to the row plan (p rows and m rows as point images), which meets every extraction figure. Common-centroid arrays need a top-plate routing with far less p-m coupling before they can come back.
