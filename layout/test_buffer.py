@@ -16,7 +16,8 @@ METAL3 = (30, 0)
 NWELL = (31, 0)
 LABEL = 25
 ACTIV_NOFILL = (1, 23)
-NOFILL = [(5, 23), (8, 23), (10, 23), (30, 23), (50, 23), (67, 23)]  # GatPoly, Metal1 to Metal5
+GATPOLY_NOFILL = (5, 23)
+NOMETFILLER = (160, 0)
 
 CELL = "test_buffer"
 SOURCE_WIDTH = 5.0  # 20u in 4 fingers
@@ -317,15 +318,18 @@ def build():
     width = snap(2 * centre)
     ring(0.0, bottom, width, top_edge)
 
-    # NOFILL over the whole cell. Magic reads Activ.nofill as an obstruction on its active plane,
-    # which erases every poly shape under it and leaves each gate open, so that layer has holes
-    # where the poly lies.
-    for layer in NOFILL:
-        rect(layer, 0.0, bottom, width, top_edge)
-    poly = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == POLY]
+    # NOFILL. The metals take NoMetFiller, since Magic reads the metal nofill layers as
+    # obstructions that hide wiring capacitance. Activ.nofill and GatPoly.nofill, which Magic also
+    # reads as obstructions on its active plane (erasing the poly under them), keep 0.2 um off
+    # every drawn shape, a gap in which no fill fits.
+    rect(NOMETFILLER, 0.0, bottom, width, top_edge)
+    drawn = [polygon for polygon in cell.polygons
+             if (polygon.layer, polygon.datatype) in (ACTIV, POLY, METAL1, METAL2, METAL3)]
+    drawn = gdstk.offset(drawn, 0.2, join="miter")
     box = gdstk.rectangle((0.0, bottom), (width, top_edge))
-    for polygon in gdstk.boolean(box, poly, "not", layer=ACTIV_NOFILL[0], datatype=ACTIV_NOFILL[1]):
-        cell.add(polygon)
+    for layer in (ACTIV_NOFILL, GATPOLY_NOFILL):
+        for polygon in gdstk.boolean(box, drawn, "not", layer=layer[0], datatype=layer[1]):
+            cell.add(polygon)
 
     # PINS on Metal3, the m side at the mirror image of the p side
     for net, (x, y) in pins.items():

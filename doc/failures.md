@@ -200,7 +200,7 @@ The spec check of the whole macro takes about 27 minutes on 8 cores, and for its
 
 ## Activ.nofill opened every gate in Magic's extraction
 
-The first drawing of the test buffer covered the whole cell with the kit's nofill layers. KLayout's DRC was clean, but LVS found ten devices with a gate net of their own each. Magic reads Activ.nofill (1/23) as an obstruction on its active plane, painted wherever there is no Activ, and that paint erases the poly outside the Activ, so every gate finger lost its bar and its contact. GatPoly.nofill and the metal nofill layers extract as they should. Activ.nofill is now drawn as the cell outline less the poly, and LVS matches. Any leaf that marks its rows with nofill must do the same.
+The first drawing of the test buffer covered the whole cell with the kit's nofill layers. KLayout's DRC was clean, but LVS found ten devices with a gate net of their own each. Magic reads Activ.nofill (1/23) as an obstruction on its active plane, painted wherever there is no Activ, and that paint erases the poly outside the Activ, so every gate finger lost its bar and its contact. Activ.nofill was then drawn as the cell outline less the poly, and LVS matched. The metal and GatPoly nofill layers hide wiring capacitance in the same way (next note): the buffer's inputs read 0.12 fF of wiring with them and 1.43 fF without. The buffer now marks its metals with NoMetFiller and keeps Activ.nofill and GatPoly.nofill 0.2 um off every drawn shape, as the sections do, and mode_step_ff went from 0.68 to 0.72 fF at tt.
 
 ## Metal and GatPoly nofill hid wiring capacitance in Magic's extraction
 
