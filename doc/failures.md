@@ -209,3 +209,9 @@ Marking the sections' rows, arrays and trunks with every nofill layer (Activ.nof
 ## Checkerboard capacitor arrays cost trim range and supply balance
 
 A plan with p and m units alternating along every row and up every column put both centroids within 0.3 um of each other in every array. Its top plates could no longer share a TopMetal1 strap a row, so two TopMetal2 combs (p from the left, m from the right, a 2 um lane of each net along every row) joined them. The lanes and the plates' new side-by-side neighbours raised the p-m coupling of the high-Q node 1 from 97 to 363 fF and of the low-Q output from 162 to 582 fF. The nominal sample then trimmed to code 18 at tt instead of 14, the high-Q section's shape error was 1.61 dB against 1.07 dB with the row plan, and the p and m halves of node 1 and the outputs differed by 2.4 to 5.3 fF in their coupling to vss. Swapping the lanes from row to row, so that facing lanes carry one net, still left 297 and 474 fF of p-m coupling and 5 to 8 fF of vss difference. The arrays were put back to the row plan (p rows and m rows as point images), which meets every extraction figure. Common-centroid arrays need a top-plate routing with far less p-m coupling before they can come back.
+
+## Column-pair capacitor arrays found no centred plan
+
+We tried arrays in which every column holds one net, the m column of each pair mirrors its p column, and each column is one stack of C, bridge and C units with its dummies at the ends, so that TopMetal1 straps run up the columns and two TopMetal2 buses outside the ring join them. The C counts are odd (65, 29 and 125 a side), and the x sum of an odd count over an even number of columns cannot be zero, nor the y sum over an even number of rows. An exact centroid therefore needs an odd number of columns and of rows, and with the schematic's dummy totals (120 and 128) only 9 x 21 with 9 x 11 (or 11 x 9) remain for the high-Q section and no shape at all for the low-Q section.
+
+Accepting half a pitch of x and y sum (the least an odd count allows) did not rescue it. With columns of near-equal length and bridge count, no plan was found for the high-Q node 1 at 16 x 12, 12 x 16, 14 x 14, 10 x 19 or 14 x 13, for the high-Q node 2 at 16 x 6, 12 x 8 or 10 x 10, or for the low-Q node 2 at 16 x 19, 16 x 18 or 18 x 16. Only 14 x 7 and 10 x 11 (high-Q node 2) and 12 x 4 (low-Q node 1) worked. The arrays stay on the row plan. A next attempt needs columns of freely unequal length or bridge count, or a dummy count per section that admits odd shapes, and its bus side must keep the inner column nearest each trunk on the near bus, because a TopMetal1 crossing there would sit 0.03 um from the trunk's via pad.
