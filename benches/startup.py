@@ -14,7 +14,8 @@ STARTS = {"zero": 0.0, "outputs_high": None}
 
 def run(corner):
     lines = bench.deck(corner, "startup", supply_ramp=(RAMP, corner.vdd))
-    session = bench.open_session(corner, lines)
+    # every start runs from zero (uic), which a .nodeset guess would replace
+    session = bench.open_session(corner, lines, guess=False)
     result = bench.trim(session, corner)
     bench.mission_mode(session, corner, result.code)
 

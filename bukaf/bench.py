@@ -173,7 +173,8 @@ def open_session(corner, lines, guess=True):
     .nodeset, so that later operating points start their Newton iterations near the answer.
     From zero each operating point of the macro needs dynamic gmin stepping, about 3 s, against
     0.3 to 0.6 s from the guess. The solution is still the deck's own, since ngspice frees the
-    nodes once it has converged with them held."""
+    nodes once it has converged with them held. A uic transient would start from the guess, so
+    a deck that starts one from zero is opened without it."""
     # ngspice takes one card a string, so entries that hold several lines are split
     lines = "\n".join(lines).splitlines()
     (corner.directory / "deck.spice").write_text("\n".join(lines) + "\n")
@@ -189,7 +190,7 @@ def open_session(corner, lines, guess=True):
     session.destroy(plot)
     body = lines[:-1] if lines[-1].strip().lower() == ".end" else lines
     (corner.directory / "nodeset.spice").write_text("\n".join(nodesets) + "\n")
-    session.load(body + nodesets + [".end"])
+    session.guessed.add(session.load(body + nodesets + [".end"]))
     return session
 
 

@@ -118,6 +118,7 @@ class Session:
         # CIRCUIT
         self.title = None
         self._temperatures = {}
+        self.guessed = set()  # titles of circuits that carry a .nodeset guess
         self._circuit(circuit)
 
     def _circuit(self, circuit):
@@ -206,6 +207,10 @@ class Session:
         return self.lines[start:]
 
     def run(self, analysis):
+        # ngspice starts a uic transient from the .nodeset values, not from zero
+        if "uic" in analysis.lower().split() and self.title in self.guessed:
+            raise NgspiceError(f"{analysis}: this circuit holds a .nodeset guess, so a uic "
+                               f"transient would not start from zero")
         before = set(self.plots())
         output = self.command(analysis)
         created = [plot for plot in reversed(self.plots()) if plot not in before]

@@ -128,3 +128,7 @@ def test_operating_point_guess(tmp_path):
     assert abs(held - guessed["a"]) > 0.02
     assert guessed["title"] == plain["title"] == "* guessed operating point"
     assert plain["nodeset"] == ""
+
+    # a uic transient would start from the guess, so it is refused there
+    assert "uic" in guessed["uic_refused"]
+    assert plain["uic_refused"] is None

@@ -164,10 +164,11 @@ def guessed_op(guess):
              ".option reltol=1e-6",
              ".end"]
     session = bench.open_session(corner, lines, guess=guess)
+    refused = failure(lambda: session.run("tran 1n 10n uic"))
     plot = session.run("op")
     nodeset = Path("nodeset.spice")
     return {"a": float(session.vector("v(a)", plot)[0]), "title": session.title,
-            "nodeset": nodeset.read_text() if nodeset.exists() else ""}
+            "nodeset": nodeset.read_text() if nodeset.exists() else "", "uic_refused": refused}
 
 
 def guess_on():

@@ -215,3 +215,7 @@ A plan with p and m units alternating along every row and up every column put bo
 We tried arrays in which every column holds one net, the m column of each pair mirrors its p column, and each column is one stack of C, bridge and C units with its dummies at the ends, so that TopMetal1 straps run up the columns and two TopMetal2 buses outside the ring join them. The C counts are odd (65, 29 and 125 a side), and the x sum of an odd count over an even number of columns cannot be zero, nor the y sum over an even number of rows. An exact centroid therefore needs an odd number of columns and of rows, and with the schematic's dummy totals (120 and 128) only 9 x 21 with 9 x 11 (or 11 x 9) remain for the high-Q section and no shape at all for the low-Q section.
 
 Accepting half a pitch of x and y sum (the least an odd count allows) did not rescue it. With columns of near-equal length and bridge count, no plan was found for the high-Q node 1 at 16 x 12, 12 x 16, 14 x 14, 10 x 19 or 14 x 13, for the high-Q node 2 at 16 x 6, 12 x 8 or 10 x 10, or for the low-Q node 2 at 16 x 19, 16 x 18 or 18 x 16. Only 14 x 7 and 10 x 11 (high-Q node 2) and 12 x 4 (low-Q node 1) worked. The arrays stay on the row plan. A next attempt needs columns of freely unequal length or bridge count, or a dummy count per section that admits odd shapes, and its bus side must keep the inner column nearest each trunk on the near bus, because a TopMetal1 crossing there would sit 0.03 um from the trunk's via pad.
+
+## A .nodeset guess also set the start of every uic transient
+
+The benches now solve their deck once and load it again with that solution as .nodeset, which cut each operating point of the macro from about 3 s to 0.3 to 0.6 s with the same figures to 1e-4. The start-up bench then read 6.0 us of common-mode settling at slow_cold, against 14.6 us with the same netlist and no guess (bench run at slow_cold on both). ngspice applies the .nodeset values as the initial state of a uic transient, so every power-up started near the operating point instead of from zero. The start-up bench now opens its deck without the guess, and the session refuses a uic transient on a circuit that holds one (tests/test_ngspice.py).
