@@ -14,8 +14,7 @@ STARTS = {"zero": 0.0, "outputs_high": None}
 
 def run(corner):
     lines = bench.deck(corner, "startup", supply_ramp=(RAMP, corner.vdd))
-    # every start runs from zero (uic), which a .nodeset guess would replace
-    session = bench.open_session(corner, lines, guess=False)
+    session = bench.open_session(corner, lines)
     result = bench.trim(session, corner)
     bench.mission_mode(session, corner, result.code)
 
@@ -24,7 +23,10 @@ def run(corner):
     operating = {pair: float(np.mean([session.vector(f"v({node})", plot)[0] for node in pair]))
                  for pair in PAIRS}
 
-    # SUPPLY RAMPS
+    # SUPPLY RAMPS, from zero (uic) on the deck's copy without the .nodeset guess, since ngspice
+    # would start them from the guess
+    bench.select_plain(session)
+    bench.mission_mode(session, corner, result.code)
     bench.transient_options(session)
     session.command("save " + " ".join(f"v({node})" for pair in PAIRS for node in pair))
     settle = {}

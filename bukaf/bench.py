@@ -179,10 +179,13 @@ def open_session(corner, lines, guess=True):
     lines = "\n".join(lines).splitlines()
     (corner.directory / "deck.spice").write_text("\n".join(lines) + "\n")
     if not guess:
-        return Session(lines, corner.directory / "ngspice.log")
+        session = Session(lines, corner.directory / "ngspice.log")
+        session.plain_title = session.title
+        return session
 
     # OPERATING-POINT GUESS, from a copy of the deck under its own title
     session = Session([lines[0] + GUESS_SUFFIX] + lines[1:], corner.directory / "ngspice.log")
+    session.plain_title = session.title
     test_mode(session, corner)
     apply_code(session, 31)
     plot = session.run("op")
@@ -192,6 +195,12 @@ def open_session(corner, lines, guess=True):
     (corner.directory / "nodeset.spice").write_text("\n".join(nodesets) + "\n")
     session.guessed.add(session.load(body + nodesets + [".end"]))
     return session
+
+
+def select_plain(session):
+    """Makes the deck's copy without a .nodeset guess current, for uic transients; its sources
+    and temperature are those it was left with, so the caller sets its mode again."""
+    session.select(session.plain_title)
 
 
 # MODES

@@ -218,4 +218,4 @@ Accepting half a pitch of x and y sum (the least an odd count allows) did not re
 
 ## A .nodeset guess also set the start of every uic transient
 
-The benches now solve their deck once and load it again with that solution as .nodeset, which cut each operating point of the macro from about 3 s to 0.3 to 0.6 s with the same figures to 1e-4. The start-up bench then read 6.0 us of common-mode settling at slow_cold, against 14.6 us with the same netlist and no guess (bench run at slow_cold on both). ngspice applies the .nodeset values as the initial state of a uic transient, so every power-up started near the operating point instead of from zero. The start-up bench now opens its deck without the guess, and the session refuses a uic transient on a circuit that holds one (tests/test_ngspice.py).
+The benches now solve their deck once and load it again with that solution as .nodeset, which cut each operating point of the macro from about 3 s to 0.3 to 0.6 s with the same figures to 1e-4. The start-up bench then read 6.0 us of common-mode settling at slow_cold, against 14.6 us with the same netlist and no guess (bench run at slow_cold on both). ngspice applies the .nodeset values as the initial state of a uic transient, so every power-up started near the operating point instead of from zero. The start-up bench now runs its trim and operating point on the guessed deck and its power-ups on the deck's first copy, which holds no guess (14.588 us at slow_cold again, 6.19 and 4.10 us at tt and fast_hot), and the session refuses a uic transient on a circuit that holds one (tests/test_ngspice.py).
