@@ -168,9 +168,9 @@ def node_totals(capacitors):
     return totals
 
 
-def couplings(capacitors):
+def couplings(capacitors, pairs=PAIRS):
     """Summed capacitance between each two filter nodes of different pairs."""
-    pair_of = {net: index for index, pair in enumerate(PAIRS) for net in pair}
+    pair_of = {net: index for index, pair in enumerate(pairs) for net in pair}
     found = {}
     for _, first, second, farads in capacitors:
         if first in pair_of and second in pair_of and pair_of[first] != pair_of[second]:
@@ -179,18 +179,18 @@ def couplings(capacitors):
     return found
 
 
-def figures(capacitors):
+def figures(capacitors, pairs=PAIRS):
     totals = node_totals(capacitors)
-    missing = [net for pair in PAIRS for net in pair if net not in totals]
+    missing = [net for pair in pairs for net in pair if net not in totals]
     if missing:
         raise NetlistError(f"no capacitor on {', '.join(missing)}")
 
-    coupled = couplings(capacitors)
+    coupled = couplings(capacitors, pairs)
     worst_pair, worst_coupling = max(coupled.items(), key=lambda item: item[1],
                                      default=(None, 0.0))
 
     balance = []
-    for plus, minus in PAIRS:
+    for plus, minus in pairs:
         mean = (totals[plus] + totals[minus]) / 2
         if mean <= 0:
             raise NetlistError(f"{plus}/{minus} hold no capacitance")
@@ -200,35 +200,35 @@ def figures(capacitors):
             "mismatch": worst_balance[0], "mismatch_pair": worst_balance[1:]}
 
 
-def supply_figures(capacitors):
+def supply_figures(capacitors, pairs=PAIRS, supplies=SUPPLIES):
     """For each pair and supply, the p/m difference of the halves' coupling to that supply."""
-    filter_nodes = {net for pair in PAIRS for net in pair}
+    filter_nodes = {net for pair in pairs for net in pair}
     coupled = {}
     for _, first, second, farads in capacitors:
         for net, other in ((first, second), (second, first)):
-            if net in filter_nodes and other in SUPPLIES:
+            if net in filter_nodes and other in supplies:
                 coupled[(net, other)] = coupled.get((net, other), 0.0) + farads
-    missing = [supply for supply in SUPPLIES if not any(other == supply for _, other in coupled)]
+    missing = [supply for supply in supplies if not any(other == supply for _, other in coupled)]
     if missing:
         raise NetlistError(f"no capacitor joins {', '.join(missing)} to a filter node")
 
     differences = {}
-    for plus, minus in PAIRS:
-        for supply in SUPPLIES:
+    for plus, minus in pairs:
+        for supply in supplies:
             differences[(plus, minus, supply)] = abs(coupled.get((plus, supply), 0.0)
                                                      - coupled.get((minus, supply), 0.0))
     worst = max(differences, key=lambda key: (differences[key], key))
     return {"differences": differences, "supply": differences[worst], "supply_pair": worst}
 
 
-def report(found, path, cell):
+def report(found, path, cell, pairs=PAIRS, supplies=SUPPLIES):
     totals = found["totals"]
     coupling_met = found["coupling"] <= COUPLING_TARGET
     mismatch_met = found["mismatch"] <= MISMATCH_TARGET
     coupled = "-".join(found["coupled"]) if found["coupled"] else "none"
     plus, minus = found["mismatch_pair"]
     lines = [f"{cell} from {path}"]
-    for pair in PAIRS:
+    for pair in pairs:
         lines.append(f"  {pair[0]:5s}{totals[pair[0]] * 1e15:9.2f} fF   "
                      f"{pair[1]:5s}{totals[pair[1]] * 1e15:9.2f} fF")
     lines.append(f"largest coupling between pairs  {found['coupling'] * 1e15:.3f} fF ({coupled}), "
@@ -236,10 +236,10 @@ def report(found, path, cell):
     lines.append(f"largest p/m difference          {found['mismatch']:.3f} % ({plus}/{minus}), "
                  f"target {MISMATCH_TARGET:g} %, {'met' if mismatch_met else 'missed'}")
     supply_met = found["supply"] <= SUPPLY_TARGET
-    for plus, minus in PAIRS:
+    for plus, minus in pairs:
         lines.append(f"  {plus}/{minus} coupling to supplies, p/m difference  "
                      + "   ".join(f"{supply} {found['differences'][(plus, minus, supply)] * 1e15:.3f} fF"
-                                  for supply in SUPPLIES))
+                                  for supply in supplies))
     plus, minus, supply = found["supply_pair"]
     lines.append(f"largest p/m supply difference   {found['supply'] * 1e15:.3f} fF ({plus}/{minus} to {supply}), "
                  f"target {SUPPLY_TARGET * 1e15:g} fF, {'met' if supply_met else 'missed'}")
@@ -248,19 +248,33 @@ def report(found, path, cell):
     return "\n".join(lines), coupling_met and mismatch_met and supply_met
 
 
+def pair_list(text):
+    pairs = []
+    for item in text.lower().split(","):
+        plus, slash, minus = item.partition("/")
+        if not slash or not plus or not minus or plus == minus:
+            raise argparse.ArgumentTypeError(f"{item!r} is not a pair p/m")
+        pairs.append((plus, minus))
+    return pairs
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("netlist")
     parser.add_argument("--cell", required=True)
+    parser.add_argument("--pairs", type=pair_list, default=PAIRS,
+                        help="p/m pairs, comma-separated, each p/m (the sections' filter nodes if left out)")
+    parser.add_argument("--supplies", type=lambda text: tuple(text.lower().split(",")), default=SUPPLIES,
+                        help="supply nets, comma-separated (vdd,vss if left out)")
     args = parser.parse_args(argv)
     try:
         capacitors = read_capacitors(Path(args.netlist).read_text(), args.cell)
-        found = figures(capacitors)
-        found.update(supply_figures(capacitors))
+        found = figures(capacitors, args.pairs)
+        found.update(supply_figures(capacitors, args.pairs, args.supplies))
     except (OSError, UnicodeDecodeError, NetlistError) as error:
         print(f"extraction_figures: {args.netlist}: {error}", file=sys.stderr)
         return 2
-    text, met = report(found, args.netlist, args.cell)
+    text, met = report(found, args.netlist, args.cell, args.pairs, args.supplies)
     print(text)
     return 0 if met else 1
 

@@ -248,3 +248,30 @@ def test_broken_netlists_fail(fault):
     assert old in text
     with pytest.raises(figures.NetlistError):
         figures.figures(figures.read_capacitors(text.replace(old, new), "biquad"))
+
+
+def test_pairs_and_supplies_of_another_leaf(tmp_path):
+    # the buffer's pairs and its own supply: inp/inm 0.4 fF apart on vdd_test, outp/outm 1.5 fF
+    text = "\n".join([".subckt buffer inp inm outp outm vdd_test vss",
+                      "C1 inp vdd_test 2.0f", "C2 inm vdd_test 2.4f",
+                      "C3 outp vdd_test 10.0f", "C4 outm vdd_test 11.5f",
+                      "C5 inp vss 1f", "C6 inm vss 1f", "C7 outp vss 5f", "C8 outm vss 5f",
+                      ".ends buffer", ""])
+    path = tmp_path / "buffer.spice"
+    path.write_text(text)
+    capacitors = figures.read_capacitors(text, "buffer")
+    pairs = figures.pair_list("inp/inm,outp/outm")
+    found = figures.supply_figures(capacitors, pairs, ("vdd_test", "vss"))
+    assert found["supply"] == pytest.approx(1.5e-15)
+    assert found["supply_pair"] == ("outp", "outm", "vdd_test")
+    assert found["differences"][("inp", "inm", "vdd_test")] == pytest.approx(0.4e-15)
+    args = [str(path), "--cell", "buffer", "--pairs", "inp/inm,outp/outm"]
+    assert figures.main(args + ["--supplies", "vdd_test,vss"]) == 1
+    # the sections' supplies are absent from the buffer, which must fail, not pass
+    assert figures.main(args) == 2
+
+
+@pytest.mark.parametrize("text", ["inp", "inp/", "/inm", "inp/inp", "inp/inm,outp"])
+def test_garbled_pairs_fail(text):
+    with pytest.raises(Exception):
+        figures.pair_list(text)
