@@ -48,7 +48,7 @@ signoff:
 	  cat signoff/pending; \
 	done
 
-ci: all test layout-rules signoff
+ci: all test layout-rules extraction-figures signoff
 
 # CROSSINGS, outside CI: the shortest bench of each block beyond the sign-off corners
 crossings: all

@@ -45,3 +45,11 @@ layout-plots: $(LAYOUT_GDS)
 	for cell in $(LEAVES); do \
 	  $(PYTHON) scripts/layout_plot.py build/gds/$$cell.gds -o doc/plots/$${cell}_layout.png || exit 1; \
 	done
+
+# EXTRACTION FIGURES of every drawn leaf: coupling between pairs, p/m balance, p/m supply coupling
+.PHONY: extraction-figures
+
+extraction-figures: $(PEX_NETLIST)
+	for cell in $(SECTIONS); do $(PYTHON) scripts/extraction_figures.py build/pex/$$cell.spice --cell $$cell || exit 1; done
+	$(PYTHON) scripts/extraction_figures.py build/pex/test_buffer.spice --cell test_buffer \
+	  --pairs inp/inm,outp/outm --supplies vdd_test,vss
