@@ -219,3 +219,11 @@ Accepting half a pitch of x and y sum (the least an odd count allows) did not re
 ## A .nodeset guess also set the start of every uic transient
 
 The benches now solve their deck once and load it again with that solution as .nodeset, which cut each operating point of the macro from about 3 s to 0.3 to 0.6 s with the same figures to 1e-4. The start-up bench then read 6.0 us of common-mode settling at slow_cold, against 14.6 us with the same netlist and no guess (bench run at slow_cold on both). ngspice applies the .nodeset values as the initial state of a uic transient, so every power-up started near the operating point instead of from zero. The start-up bench now runs its trim and operating point on the guessed deck and its power-ups on the deck's first copy, which holds no guess (14.588 us at slow_cold again, 6.19 and 4.10 us at tt and fast_hot), and the session refuses a uic transient on a circuit that holds one (tests/test_ngspice.py).
+
+## Quadrant-row capacitor arrays have no centred plan for odd counts
+
+We tried arrays of an odd number of rows and columns in which every row holds a p run on one side of the centre column and an m run on the other, the sides swapping from row to row, each run starting at the centre with the bridge units first and dummies at the outer ends. p and m had the same count in every row, rows at equal distance from the middle row had the same counts, and the centre unit of every row went to p or to m.
+
+No such plan exists when a side's total is odd. Adding the zero x sums of p and m gives the sum over the rows of s t² = 0, where t is the count of either net in a row and s is +1 or -1 with the side of p. Rows at equal distance from the middle have the same side and the same count, so the middle row's count must be even, while an odd side total with symmetric rows makes it odd. The totals are 91 and 47 in the high-Q section and 143 at the low-Q output (24 at the low-Q node 1), so three of the four arrays fail for any shape. An exhaustive search (bridge and C units separately, without any limit on the islands) confirmed it for the high-Q node 2 at 7 x 15 and 9 x 13, and found nothing for the low-Q node 1 at 5 x 11 either. Making the middle row's centre unit a dummy lifts the parity bar, but the high-Q node 2 still had no plan at 7 x 15. A point-image variant (each m run the image of a p run, the array's centre unit a dummy, rows paired by count) had no plan at 7 x 15 to 7 x 19, 9 x 13 or 5 x 19 (high-Q node 2), 13 x 15 or 11 x 19 (high-Q node 1).
+
+Nothing was drawn, and the arrays stay on the row plan. A next attempt must let p and m differ in count within a row, or let rows at equal distance from the middle differ in count and hold the y sums to zero explicitly. Its centre units that belong to neither net need a vss tie, for example a TopMetal2 stub to the ring row on the side away from the feed.
