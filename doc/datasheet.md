@@ -110,33 +110,35 @@ The operating load must be connected while the macro is trimmed, because the out
 
 Every analog figure is taken after the production trim at 0.6 V and 27 C, in mission mode at the corner. The corners are tt (0.6 V, 27 C), slow_cold (ss transistors, wcs passives, 0.55 V, 0 C) and fast_hot (ff transistors, bcs passives, 0.65 V, 70 C). The source column says which netlist made each figure:
 
-- extracted: both biquads from their extracted layout with the drawn wells' capacitance added, every other block on its schematic with estimated well and wire capacitance;
+- extracted: both biquads and both test buffers from their extracted layout with the drawn wells' capacitance added, every other block on its schematic with estimated well and wire capacitance;
 - model: the Verilog-A model, with its parameters from block benches at the same corner.
 
-Figures come from one `signoff sim signoff/bukaf.toml BENCH --corner CORNER --samples 0` run for each bench and corner of this revision (BENCH as named in the bench column), the mismatch row from `--corner slow_cold --samples 30` and the section rows from `signoff sim signoff/biquad_lq.toml block` and `signoff sim signoff/biquad_hq.toml block`.
+Figures come from one `signoff sim signoff/bukaf.toml BENCH --corner CORNER --samples 0` run for each bench and corner of this revision (BENCH as named in the bench column), the mismatch row from `--corner slow_cold --samples 30`, the fast_hot samples from `make trim-samples` (`--corner fast_hot --samples 30`), the section rows from `signoff sim signoff/biquad_lq.toml block` and `signoff sim signoff/biquad_hq.toml block`, and the buffer row from `signoff run signoff/test_buffer.toml`.
 
 | Parameter | Conditions | Limit | tt | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Trimmed code | trim at 0.6 V, 27 C | | 15 | 26 | 6 | extracted | response |
-| Cutoff error (cutoff_supply) | 0.55, 0.6 and 0.65 V at 27 C, code held | 4 % | 2.23 % | 1.70 % | 1.83 % | extracted | response |
-| Cutoff error (cutoff_temperature) | 0 and 70 C at 0.55 and 0.65 V, code held | 8 % | 3.21 % | 2.72 % | 3.24 % | extracted | response |
-| Cutoff shift, 20 fF more a side after trim | | 0.5 % | 0.23 % | 0.22 % | 0.21 % | extracted | response |
-| Output common mode, worst node pair from vdd/2 | after trim, at the corner | 40 mV | 1.0 mV | 2.6 mV | 3.8 mV | extracted | response |
-| Output common mode, worst node pair from vdd/2 | after trim, 0.55 and 0.65 V, 0 to 70 C | | 6.3 mV | 9.0 mV | 3.8 mV | extracted | response |
-| Trim yield (trim_yield) | 30 fixed-seed mismatch samples | 28 of 30 | | 30 of 30 (codes 22 to 31) | | extracted | response |
-| Attenuation at 4 MHz (atten_4mhz, stretch) | | 44 dB | 48.4 dB | 47.8 dB | 48.3 dB | extracted | response |
-| HD3 (hd3) | 100 mVpp differential at 330 kHz from 10 kOhm | -38 dB | -51.7 dB | -52.3 dB | -50.1 dB | extracted | distortion |
+| Trimmed code | trim at 0.6 V, 27 C | | 14 | 24 | 5 | extracted | response |
+| Cutoff error (cutoff_supply) | 0.55, 0.6 and 0.65 V at 27 C, code held | 4 % | 2.39 % | 2.55 % | 2.58 % | extracted | response |
+| Cutoff error (cutoff_temperature) | 0 and 70 C at 0.55 and 0.65 V, code held | 8 % | 3.40 % | 3.37 % | 3.98 % | extracted | response |
+| Cutoff shift, 20 fF more a side after trim | | 0.5 % | 0.24 % | 0.21 % | 0.26 % | extracted | response |
+| Output common mode, worst node pair from vdd/2 | after trim, at the corner | 40 mV | 0.9 mV | 2.4 mV | 3.7 mV | extracted | response |
+| Output common mode, worst node pair from vdd/2 | after trim, 0.55 and 0.65 V, 0 to 70 C | | 6.2 mV | 8.8 mV | 3.7 mV | extracted | response |
+| Trim yield (trim_yield) | 30 fixed-seed mismatch samples | 28 of 30 | | 30 of 30 (codes 20 to 29) | | extracted | response |
+| Trimmed codes of 30 samples | 30 fixed-seed mismatch samples, `make trim-samples` | | | 20 to 29 | 2 to 9 (all within 2.79 %) | extracted | response |
+| Attenuation at 4 MHz (atten_4mhz, stretch) | | 44 dB | 48.5 dB | 48.3 dB | 48.6 dB | extracted | response |
+| HD3 (hd3) | 100 mVpp differential at 330 kHz from 10 kOhm | -38 dB | -50.4 dB | -51.1 dB | -48.9 dB | extracted | distortion |
 | HD3 | 100 mVpp at 330 kHz | | -56.3 dB | -57.6 dB | -54.6 dB | model | model records |
 | Amplitude for HD3 of -40 dB | 330 kHz | | 253 mVpp | 273 mVpp | 230 mVpp | model | model records |
-| Output noise (noise) | 10 kHz to 1.1 MHz, from .noise | 350 uV rms | 277.7 uV | 265.4 uV | 290.6 uV | extracted | noise |
-| Common-mode phase margin (cm_loop_pm) | worst of the lock, the master and four slaves, codes 0 and 31 | 45 deg | 69.0 deg | 71.4 deg | 63.0 deg | extracted | cmloop |
-| Common-mode settling (cm_settle) | supply ramp, outputs from either rail | 20 us | 6.3 us | 14.7 us | 4.1 us | extracted | startup |
-| Supply power (power) | 0.6 V, trimmed code, buffers off | 60 uW | 54.5 uW | | | extracted | power |
-| Function, whole macro (function_typical, function_corners) | trim_reg at transistor level, tones at 200 kHz and 2 MHz | 2 dB | 1.48 dB | 1.05 dB | 1.12 dB | extracted | system |
-| Gain at 200 kHz, whole macro | | | -1.07 dB | -1.05 dB | -0.94 dB | extracted | system |
-| Function, low-Q section alone (biquad_lq_function) | | 2 dB | 0.97 dB | 0.68 dB | 0.83 dB | extracted | block (biquad_lq) |
-| Function, high-Q section alone (biquad_hq_function) | | 2 dB | 1.09 dB | 1.04 dB | 1.04 dB | extracted | block (biquad_hq) |
-| Model agreement (model_agreement) | trimmed cutoff, same corner and code | 3 % | 0.31 % | 0.33 % | 0.12 % | model against extracted | model |
+| Output noise (noise) | 10 kHz to 1.1 MHz, from .noise | 350 uV rms | 281.5 uV | 270.1 uV | 295.2 uV | extracted | noise |
+| Common-mode phase margin (cm_loop_pm) | worst of the lock, the master and four slaves, codes 0 and 31 | 45 deg | 69.0 deg | 71.4 deg | 62.9 deg | extracted | cmloop |
+| Common-mode settling (cm_settle) | supply ramp, outputs from either rail | 20 us | 6.2 us | 14.6 us | 4.1 us | extracted | startup |
+| Supply power (power) | 0.6 V, trimmed code, buffers off | 60 uW | 54.1 uW | | | extracted | power |
+| Function, whole macro (function_typical, function_corners) | trim_reg at transistor level, tones at 200 kHz and 2 MHz | 2 dB | 0.53 dB | 0.35 dB | 0.38 dB | extracted | system |
+| Gain at 200 kHz, whole macro | | | -0.06 dB | -0.05 dB | +0.07 dB | extracted | system |
+| Function, low-Q section alone (biquad_lq_function) | | 2 dB | 0.47 dB | 0.51 dB | 0.61 dB | extracted | block (biquad_lq) |
+| Function, high-Q section alone (biquad_hq_function) | | 2 dB | 1.07 dB | 0.92 dB | 1.14 dB | extracted | block (biquad_hq) |
+| Input capacitance step, test against mission mode (test_buffer_function) | at 1 MHz, either input, 10 pF probe | 10 fF | 0.72 fF | 0.68 fF | 0.75 fF | extracted | block (test_buffer) |
+| Model agreement (model_agreement) | trimmed cutoff, same corner and code | 3 % | 0.31 % | 0.31 % | 0.16 % | model against extracted | model |
 | Cutoff range, codes 0 to 31 | mission mode at the corner | | 680 to 1311 kHz | 560 to 1075 kHz | 849 to 1637 kHz | model | model records |
 | Cutoff drift, 0 to 70 C at the corner's supply | trimmed code held | | 1.16 % | 0.97 % | 1.09 % | model | model records |
 
@@ -190,7 +192,7 @@ The cutoff is trimmed once at test, at 0.6 V and 27 C, with the operating load c
 4. The search measures codes 31 and 0, bisects for the pair of neighbouring codes that bracket 3.01 dB, measures two more codes on each side so that a non-monotonic step cannot trap it, and keeps the code closest to the target. It logs every code that it measured, in order.
 5. Load the chosen code with test_en cleared and take vdd_test to 0 V. The platform loads the same word after every reset.
 
-The search reports the macro as out of range, and the part is rejected, when the code is pinned at 0 or 31, when no two measured neighbours bracket the target, when a DAC step next to the best code moves the cutoff by more than 10 %, or when the best code misses the target by more than half its step. On the transistors the chosen code is 14 at tt, 24 at slow_cold and 5 at fast_hot, and the 30 mismatch samples at slow_cold take codes 21 to 28.
+The search reports the macro as out of range, and the part is rejected, when the code is pinned at 0 or 31, when no two measured neighbours bracket the target, when a DAC step next to the best code moves the cutoff by more than 10 %, or when the best code misses the target by more than half its step. On the transistors the chosen code is 14 at tt, 24 at slow_cold and 5 at fast_hot, and 30 mismatch samples take codes 20 to 29 at slow_cold and 2 to 9 at fast_hot.
 
 The procedure is the Python package `bukaf.trim`. A tester's recorded sweep (columns code, frequency_hz, and the real and imaginary part of the ratio at each frequency) replays through its command line:
 
@@ -208,7 +210,7 @@ The model's records are make targets outside CI (`make model-records MODEL_RECOR
 
 ## Curves
 
-The response and noise curves come from the datasheet runs of this revision (`make datasheet-runs`, both biquads extracted, every other block on its schematic), and the cutoff and HD3 curves from its model records at each corner (`make model-records MODEL_RECORD_CORNERS=tt,slow_cold,fast_hot`, on the same netlist). `make datasheet-plots` draws all four. The passband sits about 1 dB low because of the sections' DC gain (Not met and not built, below).
+The response and noise curves come from the datasheet runs of this revision (`make datasheet-runs`, both biquads and the test buffers extracted, every other block on its schematic), and the cutoff and HD3 curves from its model records at each corner (`make model-records MODEL_RECORD_CORNERS=tt,slow_cold,fast_hot`, on the same netlist). `make datasheet-plots` draws all four.
 
 ![Magnitude response at the three corners with their trimmed codes (extracted)](plots/response_corners.png)
 
@@ -220,15 +222,15 @@ The response and noise curves come from the datasheet runs of this revision (`ma
 
 ## Layout
 
-Both biquads are drawn, each by a short gdstk script on one shared module, and each is clean in the kit's KLayout DRC and matches its schematic in netgen LVS. The low-Q section measures 199.3 x 383.9 um and the high-Q section 199.3 x 351.7 um. Every cell uses one finger width, each input is common-centroid over four n-wells, each cell's loads are interdigitated with their degeneration beside them, and each node pair has one array of equal cap_cmim units with its bridges and a dummy ring. In their extractions the largest coupling between filter nodes of different pairs is 1.24 fF and the largest p/m difference of a node's capacitance 0.21 %, in both sections (`scripts/extraction_figures.py`). The bias blocks, the test buffers, the register and the top level are not drawn yet.
+Both biquads and the test buffer are drawn, each by a short gdstk script, and each is clean in the kit's KLayout DRC and matches its schematic in netgen LVS. The low-Q section measures 242.9 x 457.8 um, the high-Q section 230.2 x 425.6 um and the test buffer 32.3 x 16.7 um (placed twice). Every cell uses one finger width, each input quad is common-centroid over four n-wells at one distance from its centre, each cell's loads are interdigitated with a dummy unit at each end and their degeneration beside them, each slave is mirrored about its reference pair, and each node pair has one array of equal cap_cmim units with its bridges and a dummy ring. Matched rows, arrays and trunks are marked so that the chip's fill keeps off them (NoMetFiller for the metals, Activ and GatPoly nofill over the device bands). In their extractions the largest coupling between filter nodes of different pairs is 1.262 fF, the largest p/m difference of a node's capacitance 0.27 % and the largest p/m difference of a node's coupling to a supply 0.25 fF (`scripts/extraction_figures.py`). The bias blocks, the register and the top level are not drawn yet.
 
-![Layout of the low-Q biquad](plots/biquad_lq_layout.png) ![Layout of the high-Q biquad](plots/biquad_hq_layout.png)
+![Layout of the low-Q biquad](plots/biquad_lq_layout.png) ![Layout of the high-Q biquad](plots/biquad_hq_layout.png) ![Layout of the test buffer](plots/test_buffer_layout.png)
 
 ## Not met and not built
 
 Every row of the specification is met at tt, slow_cold and fast_hot, so none is listed with a best figure here. The following are not built:
 
-- Both biquads are drawn and extracted. The bias blocks, the buffers and the register are simulated on their schematics with estimated well and wire capacitance, and the macro has no layout or LEF of its own.
-- Each section's DC gain is 0.937, because the input cell can no longer be 7 % wider than the loop cell at one finger width and a multiple of four fingers. Most of the whole macro's shape error (1.05 to 1.48 dB) is this gain.
+- Both biquads and the test buffer are drawn and extracted. The bias blocks and the register are simulated on their schematics with estimated well and wire capacitance, and the macro has no layout, fill or LEF of its own.
+- The p and m units of each capacitor array sit in alternate rows, not alternating within rows, so their centroids are 10 to 20 um apart (about 0.02 % of ratio at 10 ppm/um). Three attempts at a common-centroid plan are recorded in `doc/attempts/capacitor_centroids.md`.
 - The register's density rules are left to the chip's fill.
 - The noise figures are from .noise only, since ngspice's devices are silent in transient.

@@ -176,7 +176,7 @@ A block deck written as `cells.spice` in the run folder overwrote the sign-off n
 
 ## Section gain after the finger counts
 
-The third revision draws every cell from one finger width, with 16 fingers for the input, loop and integrator cells and 12 for damping. The second revision's input cell was 7 % wider to make up the gain that the cells' output conductance takes, and a multiple of four fingers cannot hold that ratio. At the macro's operating point the degenerated NMOS load has 4.7 uS of gds at 5.1 uA (intrinsic gain 28), so a cell's output conductance is about 2.3 uS against 32 uS of net gmb, and each section's DC gain is 0.937 (block runs on the schematic and on both extractions at tt). A fifth group of four input fingers in the low-Q section gave 1.176 there (section error 1.58 dB on the schematic) and was left out. Both input cells stay at 16 fingers, Q and f0 were re-centred by the capacitor counts, and the macro's shape error rose from 0.12 dB to about 1.5 dB at tt, most of it this gain. Raising the loads' output resistance would recover it, but it moves the load-gate window, which has 22 mV of margin at slow_cold.
+The third revision draws every cell from one finger width, with 16 fingers for the input, loop and integrator cells and 12 for damping. The second revision's input cell was 7 % wider to make up the gain that the cells' output conductance takes, and a multiple of four fingers cannot hold that ratio. At the macro's operating point the degenerated NMOS load has 4.7 uS of gds at 5.1 uA (intrinsic gain 28), so a cell's output conductance is about 2.3 uS against 32 uS of net gmb, and each section's DC gain is 0.937 (block runs on the schematic and on both extractions at tt). A fifth group of four input fingers in the low-Q section gave 1.176 there (section error 1.58 dB on the schematic) and was left out. Both input cells stay at 16 fingers, Q and f0 were re-centred by the capacitor counts, and the macro's shape error rose from 0.12 dB to about 1.5 dB at tt, most of it this gain. Raising the loads' output resistance would recover it, but it moves the load-gate window, which has 22 mV of margin at slow_cold. The fix is an 18-finger low-Q input cell (nine input and nine dummy fingers a well, the odd count ending each Activ in the two drains with the halves meeting on a shared source). The macro's gain at 200 kHz is now -0.06, -0.05 and +0.07 dB at tt, slow_cold and fast_hot and its shape error 0.53, 0.35 and 0.38 dB (system bench, both sections and the buffers extracted).
 
 ## Floating dummy poly slowed every operating point tenfold
 
