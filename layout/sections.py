@@ -7,34 +7,10 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 from cap_units import SECTIONS  # noqa: E402
 
-# KIT LAYERS (layer, datatype)
-ACTIV = (1, 0)
-POLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-SALBLOCK = (28, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-NWELL = (31, 0)
-MIM = (36, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-EXTBLOCK = (111, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
-POLYRES = (128, 0)
-VMIM = (129, 0)
-TOPVIA2 = (133, 0)
-TOPMETAL2 = (134, 0)
-LABEL = 25
-ACTIV_NOFILL = (1, 23)
-GATPOLY_NOFILL = (5, 23)
-NOMETFILLER = (160, 0)
+import draw  # noqa: E402
+from draw import (ACTIV, CONT, EXTBLOCK, LABEL, METAL1, METAL2, METAL3, METAL4, METAL5, MIM,  # noqa: E402
+                  NWELL, POLY, POLYRES, PSD, SALBLOCK, TOPMETAL1, TOPMETAL2, TOPVIA1, TOPVIA2, VIA1,
+                  VIA2, VIA3, VIA4, VMIM, contacts, nofill, rect, ring, snap, square)
 
 PORTS = ["inp", "inm", "outp", "outm", "vbp", "vngm", "vcm", "vdd", "vss"]
 SUPPLIES = ("vdd", "vss")
@@ -55,37 +31,7 @@ KMAX = 19  # unit columns of an array, ring excluded
 LEFT = ["vss", "vdd", "vbp", "vcm", "vngm", "vss", "inm", "vdd", "inp", "vss"]
 CENTRE = ["ng1", "vss", "n1p", "vdd", "n1m", "vss", "outp", "vdd", "outm", "vss", "ng2"]
 
-cell = None
 wells = []  # (net, x0, y0, x1, y1) of every n-well, for the well loads of the extracted netlist
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
-
-
-def square(layer, x, y, size):
-    x, y = round(x / 0.01) * 0.01, round(y / 0.01) * 0.01
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def contacts(x0, y0, x1, y1):
-    """A column or row of 0.16 um contacts inside the box, 0.07 um from its ends."""
-    along_y = y1 - y0 >= x1 - x0
-    length = (y1 - y0 if along_y else x1 - x0) - 0.14
-    count = max(1, int((length - 0.16) / 0.36) + 1)
-    start = ((y0 if along_y else x0) + 0.07 + (length - 0.16 - (count - 1) * 0.36) / 2)
-    for n in range(count):
-        low = snap(start + n * 0.36)
-        if along_y:
-            middle = snap((x0 + x1) / 2)
-            rect(CONT, middle - 0.08, low, middle + 0.08, low + 0.16)
-        else:
-            middle = snap((y0 + y1) / 2)
-            rect(CONT, low, middle - 0.08, low + 0.16, middle + 0.08)
 
 
 def via34(x, y):
@@ -231,39 +177,6 @@ def bar(x, y, length, dummy=False):
     for head in (x - 0.36, x + length + 0.2):
         rect(CONT, head, y + 0.17, head + 0.16, y + 0.33)
         rect(METAL1, head - 0.07, y + 0.02, head + 0.23, y + 0.48)
-
-
-def ring(x0, y0, x1, y1):
-    """ptap ring on vss, Activ and Metal1 0.3 um wide, its outer edge on the box."""
-    for a, b, c, d in ((x0, y0, x1, y0 + 0.3), (x0, y1 - 0.3, x1, y1)):
-        rect(ACTIV, a, b, c, d)
-        rect(METAL1, a, b, c, d)
-        contacts(a, b, c, d)
-    for a, b, c, d in ((x0, y0 + 0.3, x0 + 0.3, y1 - 0.3), (x1 - 0.3, y0 + 0.3, x1, y1 - 0.3)):
-        rect(ACTIV, a, b - 0.3, c, d + 0.3)
-        rect(METAL1, a, b - 0.3, c, d + 0.3)
-        contacts(a, b + 0.05, c, d - 0.05)
-    rect(PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y0 + 0.33)
-    rect(PSD, x0 - 0.03, y1 - 0.33, x1 + 0.03, y1 + 0.03)
-    rect(PSD, x0 - 0.03, y0 - 0.03, x0 + 0.33, y1 + 0.03)
-    rect(PSD, x1 - 0.33, y0 - 0.03, x1 + 0.03, y1 + 0.03)
-
-
-def nofill(x0, y0, x1, y1, devices=False):
-    """The kit's filler leaves the box alone: NoMetFiller for every metal and, over a device band,
-    Activ.nofill and GatPoly.nofill too. Magic reads those two as obstructions on its active plane,
-    which holds poly, and there they erase the poly and hide the substrate capacitance of every
-    wire above, so both keep 0.2 um off every drawn shape (no fill fits in those gaps)."""
-    rect(NOMETFILLER, x0, y0, x1, y1)
-    if not devices:
-        return
-    box = gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)))
-    drawn = [polygon for polygon in cell.polygons
-             if (polygon.layer, polygon.datatype) in (ACTIV, POLY, METAL1, METAL2, METAL3, METAL4)]
-    drawn = gdstk.offset(drawn, 0.2, join="miter")
-    for layer in (ACTIV_NOFILL, GATPOLY_NOFILL):
-        for polygon in gdstk.boolean(box, drawn, "not", layer=layer[0], datatype=layer[1]):
-            cell.add(polygon)
 
 
 # CELLS
@@ -461,7 +374,7 @@ def bank(row, order, trunks, reach):
         left, right = spans[net]
         rect(METAL2, left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
         if net.startswith("x"):
-            cell.add(gdstk.Label(net, (snap(left + 0.3), y), layer=METAL2[0], texttype=LABEL))
+            draw.cell.add(gdstk.Label(net, (snap(left + 0.3), y), layer=METAL2[0], texttype=LABEL))
         for x in trunk_xs(trunks, net):
             if left <= x <= right:
                 crossings.append((x, y))
@@ -550,9 +463,9 @@ def cap_array(y, groups, offsets, feed_up, centre):
     sheet = gdstk.rectangle((x - SHEET_MARGIN, y - 0.6), (x + width + SHEET_MARGIN, y + height + 0.6))
     keep_out = [polygon for island in islands for polygon in gdstk.offset(island, 0.24, join="miter")]
     for polygon in gdstk.boolean(sheet, keep_out, "not", layer=METAL5[0], datatype=METAL5[1]):
-        cell.add(polygon)
+        draw.cell.add(polygon)
     for island in islands:
-        cell.add(island)
+        draw.cell.add(island)
 
     # TOP PLATES, a strap along the active units of a row, the dummies joined around the ring and
     # tied to the sheet at both sides
@@ -624,7 +537,6 @@ def section(name):
     """Both biquads: node-1 array at the bottom, then the node-1 cells and slave, the integrator
     cell and the node-2 slave, and the node-2 array at the top. Every gm_cell has a row of loads
     split by the central trunks and its input quad on two rows left of them."""
-    global cell
     groups = {1: [0, 0], 2: [0, 0]}
     for prefix, top, bottom, count in SECTIONS[name]:
         if top.endswith("p"):
@@ -667,13 +579,13 @@ def section(name):
             nmos_row("xgint", True), slave_row("xcm2")]
 
     # a dry run finds where the trunks can pass: beyond the left half of every row
-    cell = gdstk.Cell("scratch")
+    draw.cell = gdstk.Cell("scratch")
     split = 0.0
     for order, build in rows:
         row = Row(0.0)
         build(row)
         split = max(split, row.x if row.split is None else row.split)
-    cell = gdstk.Cell(name)
+    draw.cell = gdstk.Cell(name)
     wells.clear()
     channel = (snap(split + 0.5), snap(split + 0.5 + len(CENTRE) * TRUNK_PITCH + 1.0))
     centre = snap(sum(channel) / 2)
@@ -729,7 +641,7 @@ def section(name):
         rect(METAL4, x - 0.2, level - 0.2, width, level + 0.2)
         via34(width - 0.2, level)
         rect(METAL3, width - 0.6, level - 0.2, width, level + 0.2)
-        cell.add(gdstk.Label(net, (width - 0.2, level), layer=METAL3[0], texttype=LABEL))
+        draw.cell.add(gdstk.Label(net, (width - 0.2, level), layer=METAL3[0], texttype=LABEL))
     nofill(channel[0], y, width, edge)
 
     # TRUNKS
@@ -742,11 +654,11 @@ def section(name):
         low, high = min(extents[x]), max(max(extents[x]), min(extents[x]) + 0.5)
         rect(METAL3, x - 0.18, low - 0.2, x + 0.18, high + 0.2)
         if net in PORTS and net not in ("outp", "outm"):
-            cell.add(gdstk.Label(net, (x, snap((low + high) / 2)), layer=METAL3[0], texttype=LABEL))
+            draw.cell.add(gdstk.Label(net, (x, snap((low + high) / 2)), layer=METAL3[0], texttype=LABEL))
     nofill(channel[0], bottom, channel[1], y)
     left = min(x for x, _ in trunks)
     nofill(left - 0.5, bottom, -1.0, y)
-    return cell
+    return draw.cell
 
 
 def main(name, argv):

@@ -3,21 +3,9 @@ from pathlib import Path
 
 import gdstk
 
-# KIT LAYERS (layer, datatype)
-ACTIV = (1, 0)
-POLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-PSD = (14, 0)
-VIA1 = (19, 0)
-VIA2 = (29, 0)
-METAL3 = (30, 0)
-NWELL = (31, 0)
-LABEL = 25
-ACTIV_NOFILL = (1, 23)
-GATPOLY_NOFILL = (5, 23)
-NOMETFILLER = (160, 0)
+import draw
+from draw import (ACTIV, CONT, LABEL, METAL1, METAL2, METAL3, NWELL, POLY, PSD, VIA1, VIA2, contacts, nofill,
+                  rect, ring, snap, square)
 
 CELL = "test_buffer"
 SOURCE_WIDTH = 5.0  # 20u in 4 fingers
@@ -41,53 +29,7 @@ TRUNKS = {"vss": 0.0, "vdd_test": -1.0, "vbt_test": -2.0}
 
 MIRRORED = {"inp": "inm", "outp": "outm"}
 
-cell = None
 wells = []  # (net, x0, y0, x1, y1)
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
-
-
-def square(layer, x, y, size):
-    x, y = round(x / 0.01) * 0.01, round(y / 0.01) * 0.01
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def contacts(x0, y0, x1, y1):
-    """A column or row of 0.16 um contacts inside the box, 0.07 um from its ends."""
-    along_y = y1 - y0 >= x1 - x0
-    length = (y1 - y0 if along_y else x1 - x0) - 0.14
-    count = max(1, int((length - 0.16) / 0.36) + 1)
-    start = ((y0 if along_y else x0) + 0.07 + (length - 0.16 - (count - 1) * 0.36) / 2)
-    for n in range(count):
-        low = snap(start + n * 0.36)
-        if along_y:
-            middle = snap((x0 + x1) / 2)
-            rect(CONT, middle - 0.08, low, middle + 0.08, low + 0.16)
-        else:
-            middle = snap((y0 + y1) / 2)
-            rect(CONT, low, middle - 0.08, low + 0.16, middle + 0.08)
-
-
-def ring(x0, y0, x1, y1):
-    """ptap ring on vss, Activ and Metal1 0.3 um wide, its outer edge on the box."""
-    for a, b, c, d in ((x0, y0, x1, y0 + 0.3), (x0, y1 - 0.3, x1, y1)):
-        rect(ACTIV, a, b, c, d)
-        rect(METAL1, a, b, c, d)
-        contacts(a, b, c, d)
-    for a, b, c, d in ((x0, y0 + 0.3, x0 + 0.3, y1 - 0.3), (x1 - 0.3, y0 + 0.3, x1, y1 - 0.3)):
-        rect(ACTIV, a, b - 0.3, c, d + 0.3)
-        rect(METAL1, a, b - 0.3, c, d + 0.3)
-        contacts(a, b + 0.05, c, d - 0.05)
-    rect(PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y0 + 0.33)
-    rect(PSD, x0 - 0.03, y1 - 0.33, x1 + 0.03, y1 + 0.03)
-    rect(PSD, x0 - 0.03, y0 - 0.03, x0 + 0.33, y1 + 0.03)
-    rect(PSD, x1 - 0.33, y0 - 0.03, x1 + 0.03, y1 + 0.03)
 
 
 # DEVICES
@@ -290,22 +232,21 @@ def half(centre):
 
 
 def build():
-    global cell
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell(CELL)
 
     # a dry run sizes the half, then the centre line sits past its last well
-    cell = gdstk.Cell("scratch")
+    draw.cell = gdstk.Cell("scratch")
     row = Row(1.0, 0.0)
     devices(row)
     centre = round((row.x + CENTRE_GAP) / 0.01) * 0.01
 
-    cell = gdstk.Cell("half")
+    draw.cell = gdstk.Cell("half")
     wells.clear()
     (bottom, top_edge), pins = half(centre)
 
     # MIRROR about the centre line
-    for polygon in cell.polygons:
+    for polygon in draw.cell.polygons:
         top.add(polygon.copy())
         image = polygon.copy()
         image.mirror((centre, 0), (centre, 1))
@@ -314,28 +255,16 @@ def build():
     for net, x0, y0, x1, y1 in left_wells:
         wells.append((MIRRORED.get(net, net), snap(2 * centre - x1), y0, snap(2 * centre - x0), y1))
 
-    cell = top
+    draw.cell = top
     width = snap(2 * centre)
     ring(0.0, bottom, width, top_edge)
-
-    # NOFILL. The metals take NoMetFiller, since Magic reads the metal nofill layers as
-    # obstructions that hide wiring capacitance. Activ.nofill and GatPoly.nofill, which Magic also
-    # reads as obstructions on its active plane (erasing the poly under them), keep 0.2 um off
-    # every drawn shape, a gap in which no fill fits.
-    rect(NOMETFILLER, 0.0, bottom, width, top_edge)
-    drawn = [polygon for polygon in cell.polygons
-             if (polygon.layer, polygon.datatype) in (ACTIV, POLY, METAL1, METAL2, METAL3)]
-    drawn = gdstk.offset(drawn, 0.2, join="miter")
-    box = gdstk.rectangle((0.0, bottom), (width, top_edge))
-    for layer in (ACTIV_NOFILL, GATPOLY_NOFILL):
-        for polygon in gdstk.boolean(box, drawn, "not", layer=layer[0], datatype=layer[1]):
-            cell.add(polygon)
+    nofill(0.0, bottom, width, top_edge, devices=True)  # the whole buffer is matched
 
     # PINS on Metal3, the m side at the mirror image of the p side
     for net, (x, y) in pins.items():
-        cell.add(gdstk.Label(net, (x, y), layer=METAL3[0], texttype=LABEL))
+        draw.cell.add(gdstk.Label(net, (x, y), layer=METAL3[0], texttype=LABEL))
         if net in MIRRORED:
-            cell.add(gdstk.Label(MIRRORED[net], (snap(2 * centre - x), y), layer=METAL3[0], texttype=LABEL))
+            draw.cell.add(gdstk.Label(MIRRORED[net], (snap(2 * centre - x), y), layer=METAL3[0], texttype=LABEL))
     return library
 
 

@@ -10,10 +10,10 @@ LVS_CELLS := circuits/gm_cell.spice circuits/cm_slave.spice
 
 gds: $(LAYOUT_GDS) $(LVS_NETLIST) $(PEX_NETLIST)
 
-build/gds/%.gds: layout/%.py layout/sections.py scripts/cap_units.py
+build/gds/%.gds: layout/%.py layout/sections.py layout/draw.py scripts/cap_units.py
 	$(PYTHON) layout/$*.py $@
 
-build/gds/test_buffer.gds: layout/test_buffer.py
+build/gds/test_buffer.gds: layout/test_buffer.py layout/draw.py
 	$(PYTHON) layout/test_buffer.py $@
 
 # Magic's extraction through sign-off, with the drawn wells' capacitance added. The extraction

@@ -96,7 +96,7 @@ The gm/ID and gmb/ID tables of the kit's devices are built with `make tables` (`
 
 ## Layout
 
-Both sections are drawn by one gdstk module, `layout/sections.py`, which `layout/biquad_lq.py` and `layout/biquad_hq.py` call with their unit counts, and the test buffer by `layout/test_buffer.py` (`make gds` writes `build/gds/`, never committed). The low-Q section measures 242.9 x 457.8 um, the high-Q section 230.2 x 425.6 um and the test buffer 32.3 x 16.7 um. The signal enters each section at the left edge and leaves at the right.
+Both sections are drawn by one gdstk module, `layout/sections.py`, which `layout/biquad_lq.py` and `layout/biquad_hq.py` call with their unit counts, and the test buffer by `layout/test_buffer.py`. Both take the kit's layers, contact rows, the vss ptap ring and the nofill marking from `layout/draw.py` (`make gds` writes `build/gds/`, never committed). The low-Q section measures 242.9 x 457.8 um, the high-Q section 230.2 x 425.6 um and the test buffer 32.3 x 16.7 um. The signal enters each section at the left edge and leaves at the right.
 
 - Every cell uses one finger width. Each input quad is two wells by two rows (inp, inm below, inm, inp above), drawn compactly to the left of the central trunks with all four wells at one distance from its centre, each well holding half an input and half of the dummy that shares its net. A cell's two loads are interdigitated in two-finger units with a dummy unit at each end of every half-row, their rppd bars beside them between two dummy bars, and every Activ lies between dummy poly lines tied to the row's supply.
 - Each slave is mirrored about its reference pair (ng well, outp, vcm, vcm, outm, vngm well), with its sense and reference devices the same two-finger device in identical wells.
