@@ -227,3 +227,7 @@ We tried arrays of an odd number of rows and columns in which every row holds a 
 No such plan exists when a side's total is odd. Adding the zero x sums of p and m gives the sum over the rows of s t² = 0, where t is the count of either net in a row and s is +1 or -1 with the side of p. Rows at equal distance from the middle have the same side and the same count, so the middle row's count must be even, while an odd side total with symmetric rows makes it odd. The totals are 91 and 47 in the high-Q section and 143 at the low-Q output (24 at the low-Q node 1), so three of the four arrays fail for any shape. An exhaustive search (bridge and C units separately, without any limit on the islands) confirmed it for the high-Q node 2 at 7 x 15 and 9 x 13, and found nothing for the low-Q node 1 at 5 x 11 either. Making the middle row's centre unit a dummy lifts the parity bar, but the high-Q node 2 still had no plan at 7 x 15. A point-image variant (each m run the image of a p run, the array's centre unit a dummy, rows paired by count) had no plan at 7 x 15 to 7 x 19, 9 x 13 or 5 x 19 (high-Q node 2), 13 x 15 or 11 x 19 (high-Q node 1).
 
 Nothing was drawn, and the arrays stay on the row plan. A next attempt must let p and m differ in count within a row, or let rows at equal distance from the middle differ in count and hold the y sums to zero explicitly. Its centre units that belong to neither net need a vss tie, for example a TopMetal2 stub to the ring row on the side away from the feed.
+
+## Magic crashed without a HOME
+
+Set-up was tried on a clean clone with only the system directories on PATH and HOME unset. `make setup` passed, but the extraction in `make gds` ended with Magic exiting -11 right after it read the system .magicrc. With HOME set to an empty folder, the same clone ran `make all test` (525 tests) and the power bench. `.ci/run` already sets HOME to `build/home` when it is unset or empty, and the README now says that Magic needs one.
