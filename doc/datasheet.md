@@ -158,29 +158,31 @@ The kit's Liberty covers 1.08 to 1.32 V only, so the register's operation on the
 
 ## Supply and common-mode rejection, offset
 
-The rail is shared with the chip's logic, so supply ripple reaches the filter. The inputs see vdd on their sources, so a supply step enters as a common-mode input, and only mismatch turns it differential. The nominal circuit is symmetric and reads -93.5 dB of differential PSRR at 10 kHz and 0 mV of offset, so the figures below come from mismatch samples. The specification has no row for them, and they gate nothing.
+The rail is shared with the chip's logic, so supply ripple reaches the filter. The inputs see vdd on their sources, so a supply step enters as a common-mode input, and only mismatch turns it differential. The circuit is drawn alike for p and m, so its differential PSRR and offset come mostly from mismatch. The figures below come from mismatch samples, and those of the extraction without mismatch follow them. The specification has no row for them, and they gate nothing.
 
-They come from `make rejection`, which runs `signoff sim signoff/bukaf.toml rejection --corner tt,slow_cold,fast_hot --samples 8` (seeds 1 to 8 at each corner, both biquads extracted, every other block on its schematic) and writes the table with `python3 -m benches.rejection table`. Each sample is trimmed at 0.6 V and 27 C and read in mission mode at its corner, with the input common mode held at half the corner's supply. PSRR is the differential output over an AC on vdd, the common-mode rejection is the differential gain at 100 kHz over the differential output for a common-mode input, and the offset is the differential output at the operating point.
+They come from `make rejection`, which runs `signoff sim signoff/bukaf.toml rejection --corner tt,slow_cold,fast_hot --samples 8 -j 8` (seeds 1 to 8 at each corner, both biquads and the test buffer extracted, every other block on its schematic; run at 4e2be60, whose layouts are the same shape for shape as today's, in 103 s) and writes the table with `python3 -m benches.rejection table`. Each sample is trimmed at 0.6 V and 27 C and read in mission mode at its corner, with the input common mode held at half the corner's supply. PSRR is the differential output over an AC on vdd, the common-mode rejection is the differential gain at 100 kHz over the differential output for a common-mode input, and the offset is the differential output at the operating point.
 
 | Figure | Corner | Median | Worst | Worst sample |
 |---|---|---|---|---|
-| Differential PSRR at 10 kHz (dB) | tt | -43.3 | -40.9 | seed 8 |
-| Differential PSRR at 10 kHz (dB) | slow_cold | -43.4 | -39.3 | seed 8 |
-| Differential PSRR at 10 kHz (dB) | fast_hot | -42.7 | -41.0 | seed 1 |
-| Differential PSRR at 1 MHz (dB) | tt | -31.5 | -26.0 | seed 7 |
-| Differential PSRR at 1 MHz (dB) | slow_cold | -30.1 | -25.2 | seed 7 |
-| Differential PSRR at 1 MHz (dB) | fast_hot | -31.7 | -26.2 | seed 7 |
-| Differential PSRR, highest from 10 kHz to 2 MHz (dB) | tt | -30.6 | -25.4 | seed 7, 873 kHz |
-| Differential PSRR, highest from 10 kHz to 2 MHz (dB) | slow_cold | -30.0 | -24.7 | seed 7, 873 kHz |
-| Differential PSRR, highest from 10 kHz to 2 MHz (dB) | fast_hot | -30.6 | -25.4 | seed 3, 796 kHz |
-| Common-mode to differential rejection at 100 kHz (dB) | tt | 39.8 | 31.3 | seed 1 |
-| Common-mode to differential rejection at 100 kHz (dB) | slow_cold | 39.2 | 30.8 | seed 1 |
-| Common-mode to differential rejection at 100 kHz (dB) | fast_hot | 40.2 | 32.0 | seed 1 |
-| DC differential output offset, magnitude (mV) | tt | 4.8 | 15.5 | seed 8 |
-| DC differential output offset, magnitude (mV) | slow_cold | 5.6 | 16.2 | seed 8 |
-| DC differential output offset, magnitude (mV) | fast_hot | 4.0 | 14.6 | seed 8 |
+| Differential PSRR at 10 kHz (dB) | tt | -42.9 | -37.8 | seed 8 |
+| Differential PSRR at 10 kHz (dB) | slow_cold | -42.6 | -36.7 | seed 8 |
+| Differential PSRR at 10 kHz (dB) | fast_hot | -42.9 | -37.7 | seed 8 |
+| Differential PSRR at 1 MHz (dB) | tt | -29.7 | -25.7 | seed 4 |
+| Differential PSRR at 1 MHz (dB) | slow_cold | -29.3 | -25.4 | seed 4 |
+| Differential PSRR at 1 MHz (dB) | fast_hot | -30.5 | -26.4 | seed 4 |
+| Differential PSRR, highest from 10 kHz to 2 MHz (dB) | tt | -28.4 | -25.1 | seed 4, 873 kHz |
+| Differential PSRR, highest from 10 kHz to 2 MHz (dB) | slow_cold | -28.1 | -24.9 | seed 4, 873 kHz |
+| Differential PSRR, highest from 10 kHz to 2 MHz (dB) | fast_hot | -29.0 | -25.8 | seed 4, 873 kHz |
+| Common-mode to differential rejection at 100 kHz (dB) | tt | 36.9 | 30.4 | seed 8 |
+| Common-mode to differential rejection at 100 kHz (dB) | slow_cold | 36.3 | 29.7 | seed 8 |
+| Common-mode to differential rejection at 100 kHz (dB) | fast_hot | 37.8 | 31.3 | seed 8 |
+| DC differential output offset, magnitude (mV) | tt | 1.0 | 9.0 | seed 4 |
+| DC differential output offset, magnitude (mV) | slow_cold | 1.3 | 9.2 | seed 4 |
+| DC differential output offset, magnitude (mV) | fast_hot | 0.8 | 8.6 | seed 4 |
 
-The worst PSRR sits near 0.8 to 0.9 MHz, where the high-Q section peaks. The offset has a spread of about 5 mV and reaches 16 mV in one of the 24 samples.
+The worst PSRR sits near 0.9 MHz, where the high-Q section peaks. The offset's median is about 1 mV and its worst 9.2 mV, in one of the 24 samples (seed 4). With the input quads drawn compactly about their centres the worst offset fell from 16.2 mV, and the median from 4.0 to 5.6 mV, against the runs of the first drawing step. The worst PSRR at 10 kHz moved from -39.3 to -36.7 dB, in seed 8.
+
+Without mismatch the extracted macro reads -111.8 dB at 10 kHz, -56.5 dB at 1 MHz and at most -55.8 dB (873 kHz) at tt (`signoff sim signoff/bukaf.toml rejection --corner tt --samples 0`), against -86.6, -55.4 and -54.8 dB for the sections of the first drawing step (the same bench at d3e2877). The symmetric track orders, which bring the p/m difference of the supply coupling below 0.25 fF in each section, took 25 dB off the low-frequency term, but the term near the cutoff moved by only 1 dB, so it comes from another p/m difference of the drawing that this revision did not find. It stays 30 dB below the mismatch samples' worst.
 
 ## Trim procedure
 
