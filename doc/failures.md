@@ -231,3 +231,7 @@ Nothing was drawn, and the arrays stay on the row plan. A next attempt must let 
 ## Magic crashed without a HOME
 
 Set-up was tried on a clean clone with only the system directories on PATH and HOME unset. `make setup` passed, but the extraction in `make gds` ended with Magic exiting -11 right after it read the system .magicrc. With HOME set to an empty folder, the same clone ran `make all test` (525 tests) and the power bench. `.ci/run` already sets HOME to `build/home` when it is unset or empty, and the README now says that Magic needs one.
+
+## Symmetric supply tracks left the PSRR near the cutoff as it was
+
+The review traced the supply ripple that reaches the output at about -57 dB to the unequal coupling of p and m tracks to vdd. With the track orders made symmetric the p/m difference of every node's supply coupling fell from 5 to 6.6 fF to at most 0.25 fF, and the macro's differential PSRR without mismatch at tt went from -86.6 to -111.8 dB at 10 kHz, but only from -55.4 to -56.5 dB at 1 MHz (`signoff sim signoff/bukaf.toml rejection --corner tt --samples 0`, on d3e2877 and on this drawing). The term near the cutoff therefore comes from another p/m difference of the drawing, perhaps the cross-pair coupling of 1.26 fF or the capacitor arrays' row plan, and it was not traced. It stays 30 dB below the worst of the mismatch samples.
