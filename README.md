@@ -136,7 +136,7 @@ A bench run by hand needs the same PATH, either by activating the venv or for on
 PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/bukaf.toml power --corner tt --samples 0
 ```
 
-`make test` runs the tests alone. `signoff sim signoff/bukaf.toml BENCH --corner tt` runs one testbench at one corner while designing. `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives, outside CI (`doc/crossings.md`). Also outside CI, `make model-records MODEL_RECORD_CORNERS=tt,slow_cold,fast_hot` writes the model's long records (about 17 minutes), `make datasheet-runs` and then `make datasheet-plots` redraw the datasheet's curves, and `make flow` runs the register's flow into `build/flow`.
+`make test` runs the tests alone. `signoff sim signoff/bukaf.toml BENCH --corner tt` runs one testbench at one corner while designing. `make crossings` runs the shortest bench of each block at the crossings of process, supply, temperature and passives, outside CI (`doc/crossings.md`). Also outside CI, `make model-records MODEL_RECORD_CORNERS=tt,slow_cold,fast_hot` writes the model's long records (about 27 minutes on this machine), `make datasheet-runs` and then `make datasheet-plots` redraw the datasheet's curves, and `make flow` runs the register's flow into `build/flow`.
 
 ## Sign-off
 
@@ -179,7 +179,7 @@ Each analog testbench is a Python command under `benches/` that writes one ngspi
 
 ## Model
 
-`model/bukaf.va` writes both biquads as their integrator equations. Each cell's gm follows (W/W_replica)(34 + code)/(9 R) at the corner's R times its own measured lock factor, with its gm/gds and one pole, and every node has its capacitance. `make model` compiles it with OpenVAF, and `make all` depends on it. The model bench takes every parameter in one process from block decks of the lock, each cell size with its slave, the test buffer and the node capacitors at the corner, then trims the transistors and compares the model's cutoff with theirs at the trimmed code. Each corner takes about a minute. The two agree within 0.31 % at tt, 0.33 % at slow_cold and 0.12 % at fast_hot (model bench, both sections extracted). On the schematic sections of the second revision they agreed within 0.01 %, so what is left comes from the extraction, whose couplings the model takes as capacitance to ground. The model is differential only, and its HD3 is 4.5 to 5.3 dB lower than the transistors' (model records of this revision).
+`model/bukaf.va` writes both biquads as their integrator equations. Each cell's gm follows (W/W_replica)(34 + code)/(9 R) at the corner's R times its own measured lock factor, with its gm/gds and one pole, and every node has its capacitance. `make model` compiles it with OpenVAF, and `make all` depends on it. The model bench takes every parameter in one process from block decks of the lock, each cell size with its slave, the test buffer and the node capacitors at the corner, then trims the transistors and compares the model's cutoff with theirs at the trimmed code. Each corner takes about a minute. The two agree within 0.31 % at tt, 0.31 % at slow_cold and 0.16 % at fast_hot (model bench, both sections and the test buffers extracted), and within 0.33 % at every code and temperature of the model records. On the schematic sections of the second revision they agreed within 0.01 %, so what is left comes from the extraction, whose couplings the model takes as capacitance to ground. The model is differential only, and its HD3 is 4.3 to 5.1 dB lower than the transistors' at 100 mVpp (model records of this revision, both sections and the test buffers extracted).
 
 ## Trim procedure
 

@@ -127,8 +127,8 @@ Figures come from one `signoff sim signoff/bukaf.toml BENCH --corner CORNER --sa
 | Trimmed codes of 30 samples | 30 fixed-seed mismatch samples, `make trim-samples` | | | 20 to 29 | 2 to 9 (all within 2.79 %) | extracted | response |
 | Attenuation at 4 MHz (atten_4mhz, stretch) | | 44 dB | 48.5 dB | 48.3 dB | 48.6 dB | extracted | response |
 | HD3 (hd3) | 100 mVpp differential at 330 kHz from 10 kOhm | -38 dB | -50.4 dB | -51.1 dB | -48.9 dB | extracted | distortion |
-| HD3 | 100 mVpp at 330 kHz | | -56.3 dB | -57.6 dB | -54.6 dB | model | model records |
-| Amplitude for HD3 of -40 dB | 330 kHz | | 253 mVpp | 273 mVpp | 230 mVpp | model | model records |
+| HD3 | 100 mVpp at 330 kHz | | -54.8 dB | -56.2 dB | -53.2 dB | model | model records |
+| Amplitude for HD3 of -40 dB | 330 kHz | | 233 mVpp | 252 mVpp | 212 mVpp | model | model records |
 | Output noise (noise) | 10 kHz to 1.1 MHz, from .noise | 350 uV rms | 281.5 uV | 270.1 uV | 295.2 uV | extracted | noise |
 | Common-mode phase margin (cm_loop_pm) | worst of the lock, the master and four slaves, codes 0 and 31 | 45 deg | 69.0 deg | 71.4 deg | 62.9 deg | extracted | cmloop |
 | Common-mode settling (cm_settle) | supply ramp, outputs from either rail | 20 us | 6.2 us | 14.6 us | 4.1 us | extracted | startup |
@@ -139,10 +139,10 @@ Figures come from one `signoff sim signoff/bukaf.toml BENCH --corner CORNER --sa
 | Function, high-Q section alone (biquad_hq_function) | | 2 dB | 1.07 dB | 0.92 dB | 1.14 dB | extracted | block (biquad_hq) |
 | Input capacitance step, test against mission mode (test_buffer_function) | at 1 MHz, either input, 10 pF probe | 10 fF | 0.72 fF | 0.68 fF | 0.75 fF | extracted | block (test_buffer) |
 | Model agreement (model_agreement) | trimmed cutoff, same corner and code | 3 % | 0.31 % | 0.31 % | 0.16 % | model against extracted | model |
-| Cutoff range, codes 0 to 31 | mission mode at the corner | | 680 to 1311 kHz | 560 to 1075 kHz | 849 to 1637 kHz | model | model records |
-| Cutoff drift, 0 to 70 C at the corner's supply | trimmed code held | | 1.16 % | 0.97 % | 1.09 % | model | model records |
+| Cutoff range, codes 0 to 31 | mission mode at the corner | | 693 to 1338 kHz | 570 to 1096 kHz | 864 to 1669 kHz | model | model records |
+| Cutoff drift, 0 to 70 C at the corner's supply | trimmed code held | | 1.19 % | 0.96 % | 1.18 % | model | model records |
 
-The function rows give the larger error of the 200 kHz and 2 MHz gains against the ideal Butterworth response. The model's cutoff is within 0.33 % of the transistors' at every code and at every temperature of its records. The model is differential only, and its HD3 is 4.5 to 5.3 dB lower than the transistors', so its HD3 curve is an optimistic bound. Interpolated in log amplitude between the transistor points at 100 and 253 mVpp, the transistors reach -40 dB HD3 near 195 mVpp at tt.
+The function rows give the larger error of the 200 kHz and 2 MHz gains against the ideal Butterworth response. The model's cutoff is within 0.33 % of the transistors' at every code and at every temperature of its records. The model is differential only, and its HD3 is 4.3 to 5.1 dB lower than the transistors' at 100 mVpp, so its HD3 curve is an optimistic bound. Interpolated in log amplitude between the transistor points at 100 and 233 mVpp, the transistors reach -40 dB HD3 near 182 mVpp at tt.
 
 The trim register is judged by its own benches, at one corner because they run in Icarus and in the kit's Liberty.
 
@@ -208,7 +208,7 @@ It prints one line for each step and then `trim code N` with the error in dB and
 
 `model/bukaf.va` is a Verilog-A model of both biquads that OpenVAF compiles at build time. Each biquad is written as its integrator equations, in which each cell's gm follows the lock law, (W/W_replica)(34 + code)/(9 R) at the corner's R, times the cell's own measured lock factor, with its output conductance and one parasitic pole. W_replica is the 18.75 um replica device of the lock (4 of the cells' fingers) and 9 is the dV current in DAC units. The model bench takes these parameters in one process from block benches of the lock, each cell size with its slave, the test buffer and the node capacitances at the corner, then compares the model's trimmed cutoff with the transistors'.
 
-The model's records are make targets outside CI (`make model-records MODEL_RECORD_CORNERS=tt,slow_cold,fast_hot`, about 17 minutes). Each writes a note under `doc/records/` with its command, its corner and the source of its parameters, and compares the model with the transistors at the same code.
+The model's records are make targets outside CI (`make model-records MODEL_RECORD_CORNERS=tt,slow_cold,fast_hot`, about 27 minutes on this machine). Each writes a note under `doc/records/` with its command, its corner and the source of its parameters, and compares the model with the transistors at the same code.
 
 ## Curves
 

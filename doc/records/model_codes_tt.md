@@ -2,44 +2,44 @@
 
 This record is written by `scripts/model_records.py` (`make model-records`), which ran `signoff sim build/records/model/records.toml model_codes --corner tt --samples 0 -j 1 --out build/records/model/run_codes_tt`. Edits by hand are lost at the next run.
 
-The model is `model/bukaf.va` with its parameters taken in the same process from the model bench's block decks (the gmb lock, every cell size with its slaves and the test buffer, and the node capacitors) on the tt netlist of signoff/bukaf.toml (extracted biquad_lq, extracted biquad_hq, every other block on its schematic), in mission mode at 0.6 V. The transistor figures come from the macro in the same process, trimmed at 0.6 V and 27 C to code 15.
+The model is `model/bukaf.va` with its parameters taken in the same process from the model bench's block decks (the gmb lock, every cell size with its slaves and the test buffer, and the node capacitors) on the tt netlist of signoff/bukaf.toml (extracted biquad_lq, extracted biquad_hq, extracted test_buffer, every other block on its schematic), in mission mode at 0.6 V. The transistor figures come from the macro in the same process, trimmed at 0.6 V and 27 C to code 14.
 
-The model's cutoff runs from 679.8 kHz at code 0 to 1310.8 kHz at code 31, in steps of 1.50 to 3.09 %. It is within 0.33 % of the transistors' at every code (worst at code 28).
+The model's cutoff runs from 692.8 kHz at code 0 to 1338.0 kHz at code 31, in steps of 1.52 to 3.12 %. It is within 0.33 % of the transistors' at every code (worst at code 20).
 
 | Code | Model cutoff (kHz) | Transistor cutoff (kHz) | Difference (%) |
 |---|---|---|---|
-| 0 | 679.81 | 681.46 | 0.2418 |
-| 1 | 700.84 | 702.81 | 0.2796 |
-| 2 | 721.19 | 723.00 | 0.2506 |
-| 3 | 742.25 | 744.38 | 0.2869 |
-| 4 | 762.62 | 764.57 | 0.2553 |
-| 5 | 783.41 | 785.68 | 0.2888 |
-| 6 | 804.13 | 806.20 | 0.2563 |
-| 7 | 824.42 | 826.78 | 0.2863 |
-| 8 | 845.86 | 848.01 | 0.2543 |
-| 9 | 865.48 | 867.91 | 0.2802 |
-| 10 | 887.07 | 889.86 | 0.3137 |
-| 11 | 906.79 | 909.26 | 0.2719 |
-| 12 | 927.27 | 930.06 | 0.3000 |
-| 13 | 948.61 | 951.11 | 0.2628 |
-| 14 | 967.98 | 970.75 | 0.2851 |
-| 15 | 988.99 | 992.10 | 0.3135 |
-| 16 | 1009.52 | 1012.27 | 0.2712 |
-| 17 | 1029.12 | 1032.14 | 0.2933 |
-| 18 | 1050.30 | 1053.68 | 0.3208 |
-| 19 | 1070.44 | 1073.39 | 0.2753 |
-| 20 | 1089.98 | 1093.22 | 0.2961 |
-| 21 | 1110.99 | 1114.58 | 0.3216 |
-| 22 | 1131.34 | 1134.46 | 0.2752 |
-| 23 | 1150.57 | 1153.96 | 0.2940 |
-| 24 | 1171.14 | 1174.86 | 0.3170 |
-| 25 | 1192.30 | 1195.56 | 0.2719 |
-| 26 | 1211.04 | 1214.54 | 0.2880 |
-| 27 | 1230.90 | 1234.70 | 0.3079 |
-| 28 | 1252.13 | 1256.29 | 0.3315 |
-| 29 | 1271.60 | 1275.16 | 0.2796 |
-| 30 | 1290.63 | 1294.46 | 0.2958 |
-| 31 | 1310.79 | 1314.93 | 0.3155 |
+| 0 | 692.82 | 694.67 | 0.2669 |
+| 1 | 714.44 | 716.18 | 0.2429 |
+| 2 | 735.12 | 737.16 | 0.2764 |
+| 3 | 756.71 | 758.60 | 0.2492 |
+| 4 | 777.29 | 779.48 | 0.2810 |
+| 5 | 799.12 | 801.14 | 0.2517 |
+| 6 | 819.34 | 821.65 | 0.2807 |
+| 7 | 841.74 | 843.86 | 0.2514 |
+| 8 | 861.45 | 863.84 | 0.2765 |
+| 9 | 883.08 | 885.83 | 0.3097 |
+| 10 | 903.76 | 906.20 | 0.2701 |
+| 11 | 924.40 | 927.16 | 0.2977 |
+| 12 | 946.51 | 949.00 | 0.2623 |
+| 13 | 966.15 | 968.91 | 0.2848 |
+| 14 | 987.47 | 990.57 | 0.3134 |
+| 15 | 1008.59 | 1011.34 | 0.2716 |
+| 16 | 1028.59 | 1031.62 | 0.2944 |
+| 17 | 1050.21 | 1053.61 | 0.3226 |
+| 18 | 1070.77 | 1073.74 | 0.2768 |
+| 19 | 1090.77 | 1094.04 | 0.2985 |
+| 20 | 1112.34 | 1115.97 | 0.3251 |
+| 21 | 1132.90 | 1136.05 | 0.2776 |
+| 22 | 1152.67 | 1156.11 | 0.2972 |
+| 23 | 1173.85 | 1177.64 | 0.3215 |
+| 24 | 1195.06 | 1198.35 | 0.2750 |
+| 25 | 1214.38 | 1217.93 | 0.2919 |
+| 26 | 1234.92 | 1238.79 | 0.3128 |
+| 27 | 1256.94 | 1260.74 | 0.3012 |
+| 28 | 1276.07 | 1279.70 | 0.2838 |
+| 29 | 1295.80 | 1299.72 | 0.3010 |
+| 30 | 1316.77 | 1321.02 | 0.3219 |
+| 31 | 1338.04 | 1341.71 | 0.2737 |
 
 ## Parameters at the first point (code 0)
 
@@ -49,9 +49,9 @@ The model's cutoff runs from 679.8 kHz at code 0 to 1310.8 kHz at code 31, in st
 | dv_units | 9 |
 | r_dv | 625.92 kOhm |
 | w_replica | 18.75 um |
-| w_lq_in | 75.04 um |
+| w_lq_in | 84.42 um |
 | lock_lq_in | 0.96223 |
-| gain_lq_in | 13.02 |
+| gain_lq_in | 13.031 |
 | w_lq_damp | 56.28 um |
 | lock_lq_damp | 0.96223 |
 | gain_lq_damp | 12.996 |
@@ -75,10 +75,10 @@ The model's cutoff runs from 679.8 kHz at code 0 to 1310.8 kHz at code 31, in st
 | gain_hq_int | 13.02 |
 | tau | 136.0 ps |
 | a3 | 1.8911 |
-| c_in | 0.3396 pF |
-| c_lq1 | 2.8114 pF |
-| c_lq2 | 10.9379 pF |
-| c_hq1 | 7.4846 pF |
-| c_hq2 | 3.8720 pF |
+| c_in | 0.3752 pF |
+| c_lq1 | 2.8230 pF |
+| c_lq2 | 10.6424 pF |
+| c_hq1 | 7.3122 pF |
+| c_hq2 | 3.7898 pF |
 
-The data are in `build/records/model/cutoff_code_tt.csv`, `build/records/model/response_code_tt.csv`. The run took 3.8 min.
+The data are in `build/records/model/cutoff_code_tt.csv`, `build/records/model/response_code_tt.csv`. The run took 2.0 min.

@@ -2,61 +2,61 @@
 
 This record is written by `scripts/model_records.py` (`make model-records`), which ran `signoff sim build/records/model/records.toml model_hd3 --corner tt --samples 0 -j 1 --out build/records/model/run_hd3_tt`. Edits by hand are lost at the next run.
 
-The model is `model/bukaf.va` with its parameters taken in the same process from the model bench's block decks (the gmb lock, every cell size with its slaves and the test buffer, and the node capacitors) on the tt netlist of signoff/bukaf.toml (extracted biquad_lq, extracted biquad_hq, every other block on its schematic), in mission mode at 0.6 V. The transistor figures come from the macro in the same process, trimmed at 0.6 V and 27 C to code 15.
+The model is `model/bukaf.va` with its parameters taken in the same process from the model bench's block decks (the gmb lock, every cell size with its slaves and the test buffer, and the node capacitors) on the tt netlist of signoff/bukaf.toml (extracted biquad_lq, extracted biquad_hq, extracted test_buffer, every other block on its schematic), in mission mode at 0.6 V. The transistor figures come from the macro in the same process, trimmed at 0.6 V and 27 C to code 14.
 
-At 100 mVpp and 330 kHz the model gives -56.3 dB and the transistors -51.7 dB. The model's HD3 reaches -40 dB at 253 mVpp, where the transistors give -35.5 dB.
+At 100 mVpp and 330 kHz the model gives -54.8 dB and the transistors -50.4 dB. The model's HD3 reaches -40 dB at 233 mVpp, where the transistors give -35.7 dB.
 
-The model is differential only. Each cell follows one odd law, fitted over 150 mV of differential input either side of zero, so the model is extrapolated beyond about 300 mVpp. In the transistors, the second harmonic of each half of a cell also reaches the wells of the next cells as common mode (at 100 mVpp, 0.79 mV at 660 kHz on xdut.xhq.n1p, the largest of the four node pairs), which the model leaves out.
+The model is differential only. Each cell follows one odd law, fitted over 150 mV of differential input either side of zero, so the model is extrapolated beyond about 300 mVpp. In the transistors, the second harmonic of each half of a cell also reaches the wells of the next cells as common mode (at 100 mVpp, 0.97 mV at 660 kHz on xdut.xhq.n1p, the largest of the four node pairs), which the model leaves out.
 
 | Amplitude (mVpp) | Model HD3 (dB) | Transistor HD3 (dB) | Output fundamental (mV peak) |
 |---|---|---|---|
-| 50 | -68.361 | - | 21.9749 |
-| 70 | -62.508 | - | 30.7749 |
-| 100 | -56.295 | - | 43.9944 |
-| 140 | -50.419 | - | 61.6713 |
-| 200 | -44.157 | - | 88.3370 |
-| 280 | -38.193 | - | 124.2653 |
-| 100 | - | -51.655 | 44.2546 |
-| 253 | - | -35.505 | 113.1338 |
+| 50 | -66.879 | - | 24.6938 |
+| 70 | -61.025 | - | 34.5792 |
+| 100 | -54.812 | - | 49.4227 |
+| 140 | -48.936 | - | 69.2533 |
+| 200 | -42.675 | - | 99.1133 |
+| 280 | -36.716 | - | 139.1961 |
+| 100 | - | -50.414 | 49.7000 |
+| 233 | - | -35.698 | 116.7132 |
 
-## Parameters at the first point (code 15)
+## Parameters at the first point (code 14)
 
 | Parameter | Value |
 |---|---|
-| code | 15 |
+| code | 14 |
 | dv_units | 9 |
 | r_dv | 625.92 kOhm |
 | w_replica | 18.75 um |
-| w_lq_in | 75.04 um |
-| lock_lq_in | 0.9558 |
-| gain_lq_in | 14.084 |
+| w_lq_in | 84.42 um |
+| lock_lq_in | 0.95624 |
+| gain_lq_in | 14.043 |
 | w_lq_damp | 56.28 um |
-| lock_lq_damp | 0.9558 |
-| gain_lq_damp | 14.06 |
+| lock_lq_damp | 0.95624 |
+| gain_lq_damp | 14.007 |
 | w_lq_loop | 75.04 um |
-| lock_lq_loop | 0.9558 |
-| gain_lq_loop | 14.084 |
+| lock_lq_loop | 0.95624 |
+| gain_lq_loop | 14.031 |
 | w_lq_int | 75.04 um |
-| lock_lq_int | 0.9558 |
-| gain_lq_int | 14.084 |
+| lock_lq_int | 0.95624 |
+| gain_lq_int | 14.031 |
 | w_hq_in | 75.04 um |
-| lock_hq_in | 0.9558 |
-| gain_hq_in | 14.084 |
+| lock_hq_in | 0.95624 |
+| gain_hq_in | 14.031 |
 | w_hq_damp | 56.28 um |
-| lock_hq_damp | 0.9558 |
-| gain_hq_damp | 14.06 |
+| lock_hq_damp | 0.95624 |
+| gain_hq_damp | 14.007 |
 | w_hq_loop | 75.04 um |
-| lock_hq_loop | 0.9558 |
-| gain_hq_loop | 14.084 |
+| lock_hq_loop | 0.95624 |
+| gain_hq_loop | 14.031 |
 | w_hq_int | 75.04 um |
-| lock_hq_int | 0.9558 |
-| gain_hq_int | 14.084 |
-| tau | 129.2 ps |
-| a3 | 1.5924 |
-| c_in | 0.3394 pF |
-| c_lq1 | 2.8159 pF |
-| c_lq2 | 10.9392 pF |
-| c_hq1 | 7.4891 pF |
-| c_hq2 | 3.8735 pF |
+| lock_hq_int | 0.95624 |
+| gain_hq_int | 14.031 |
+| tau | 129.6 ps |
+| a3 | 1.6097 |
+| c_in | 0.3749 pF |
+| c_lq1 | 2.8273 pF |
+| c_lq2 | 10.6436 pF |
+| c_hq1 | 7.3163 pF |
+| c_hq2 | 3.7913 pF |
 
-The data are in `build/records/model/hd3_amplitude_tt.csv`. The run took 2.5 min.
+The data are in `build/records/model/hd3_amplitude_tt.csv`. The run took 3.3 min.
