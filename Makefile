@@ -41,12 +41,23 @@ build/rtl/trim_reg.spice: $(TRIM_REG_SYNTH) scripts/gate_netlist.py
 test:
 	$(PYTHON) -m pytest -q
 
+# The leaf configurations run beside the whole macro's at the lowest priority, so that they
+# take the cores that its spec check leaves idle while its last system runs finish; each is
+# still run whole, its log is printed when all are done, and any failure fails the target.
+LEAF_CONFIGS := $(filter-out signoff/bukaf.toml,$(CONFIGS))
+
 signoff:
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || exit 1; \
-	  cat signoff/pending; \
-	done
+	@mkdir -p build; pids=""; \
+	for config in $(LEAF_CONFIGS); do \
+	  nice -n 19 signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; echo "signoff run signoff/bukaf.toml"; \
+	signoff run signoff/bukaf.toml | tee build/signoff-bukaf.log || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(LEAF_CONFIGS); do \
+	  echo "signoff run $$config"; cat build/signoff-$$(basename $$config .toml).log; \
+	done; \
+	cat signoff/pending; exit $$status
 
 ci: all test layout-rules extraction-figures signoff
 

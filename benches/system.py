@@ -92,10 +92,12 @@ def run(corner):
     lines.pop()  # .end
     lines += [f"v_{pin} {pin}_drv 0 {pwl(points)}\nr_{pin} {pin}_drv {pin} {bench.PIN_RESISTANCE}"
               for pin, points in sources.items()]
-    # The cells' charges are far below the default chgtol, so the truncation check would let
-    # one step cross a whole clock edge; the grid source only adds breakpoints after edges.
-    lines += [".option chgtol=1e-18",
-              "vgrid grid 0 pwl(" + " ".join(f"{moment:.12g} 0" for moment in edge_grid(sources)) + ")",
+    # The grid source only adds breakpoints, 2 ns apart for 100 ns after every register input
+    # edge, and the step limit holds elsewhere, so no step crosses a clock edge (without the
+    # grid the run stopped at the first sclk edge). chgtol stays at its default: 1e-18 took
+    # 20070 time points against 12970 at 10 ns and read the same gains within 1.1e-4 dB and
+    # the same register words at every corner.
+    lines += ["vgrid grid 0 pwl(" + " ".join(f"{moment:.12g} 0" for moment in edge_grid(sources)) + ")",
               "rgrid grid 0 1k"]
     lines += ["csdo sdo 0 10f",
               "xdut inp inm outp outm iref rst_n sclk sdi sle sdo tbi_p tbi_m tbo_p tbo_m",
@@ -117,7 +119,10 @@ def run(corner):
     stop = start + WINDOW_PERIODS / TONES[0]
     session.command("save v(inp) v(inm) v(outp) v(outm) " +
                     " ".join(f"v(xdut.code{bit})" for bit in range(5)) + " v(xdut.test_en) v(sdo)")
-    plot = session.run(f"tran 10n {stop:.9g} 0 10n uic")
+    # Gear integration damps the 2 MHz tone by about the square of the step: at tt its gain
+    # read -25.20, -24.63 and -24.49 dB at 20, 10 and 5 ns, and -24.45 dB with 2.5 ns
+    # breakpoints over the window, so 5 ns leaves about 0.05 dB of extra loss.
+    plot = session.run(f"tran 5n {stop:.9g} 0 5n uic")
     time = np.real(session.vector("time", plot))
 
     # REGISTER: outputs after each load, and the first word read back on sdo
