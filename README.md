@@ -68,7 +68,7 @@ Every figure below comes from one `signoff sim signoff/bukaf.toml BENCH --corner
 | cm_loop_pm, worst of the lock, master and four slaves at codes 0 and 31 | 45 deg | 69.0 deg | 71.4 deg | 62.9 deg | met |
 | cm_settle | 20 us | 6.2 us | 14.6 us | 4.1 us | met |
 | power, buffers off | 60 uW | 54.1 uW (90.1 uA) | | | met |
-| function_typical and function_corners, whole macro with trim_reg | 2 dB | 0.53 dB | 0.35 dB | 0.38 dB | met |
+| function_typical and function_corners, whole macro with trim_reg (5 ns steps) | 2 dB | 0.39 dB | 0.21 dB | 0.24 dB | met |
 | gain at 200 kHz, whole macro (system bench, no row) | | -0.06 dB | -0.05 dB | +0.07 dB | |
 | biquad_lq_function, extracted section alone | 2 dB | 0.47 dB | 0.51 dB | 0.61 dB | met |
 | biquad_hq_function, extracted section alone | 2 dB | 1.07 dB | 0.92 dB | 1.14 dB | met |
@@ -156,22 +156,23 @@ The lock fault also moves the model's figures: with it the model bench reads the
 
 ### Run time
 
-CI runs every configuration whole, and the spec check of `signoff/bukaf.toml` takes most of its time. Two whole CI runs on a clean clone of this revision (8 cores) took 36.3 and 35.6 minutes, over the 30 minutes that CI aims at. In the first, the spec check of bukaf took 1668 s and its faults check 277 s. The times of its runs, read from the run folders, were:
+CI runs every configuration whole. The whole macro's configuration runs in the foreground, and the three leaf configurations (biquad_hq, biquad_lq, test_buffer) run beside it at the lowest priority (`nice -n 19`), so that they take the cores that its spec check leaves idle while its system runs finish; their logs are printed after it, and any failure fails the target. On a clean clone of this revision with an empty HOME (8 cores), `.ci/run` took 1593 s (26.6 minutes), with SIGNOFF PASS for all four configurations. The spec check of bukaf took 1343 s and its faults check 132 s; the leaf configurations finished 730 to 750 s after they started. The times of the bukaf runs, read from their run folders (started in seconds from the start of `.ci/run`; the first runs started at 117 s), were:
 
-| Bench | Runs | Time a run |
-|---|---|---|
-| system | 3 | 640 to 730 s |
-| cmloop | 3 | 173 to 200 s |
-| startup | 3 | 162 to 170 s |
-| distortion | 3 | 119 to 127 s |
-| bias | 3 | 114 to 118 s |
-| model | 3 | 89 to 113 s |
-| response | 59 (each corner with its seven supply and temperature points, and 30 samples at slow_cold, every run trimmed) | 81 to 155 s |
-| noise | 3 | 82 to 96 s |
-| power, flow | 1 each | 84 and 85 s |
-| logic | 1 | under 1 s |
+| Bench | Runs | Time a run | Started |
+|---|---|---|---|
+| system | 3 | 785 to 823 s | 625 to 647 s |
+| cmloop | 3 | 63 to 266 s | 547 to 561 s |
+| flow | 1 | 156 s | 687 s |
+| distortion | 3 | 118 to 143 s | 495 to 507 s |
+| bias | 3 | 80 to 118 s | 699 to 787 s |
+| response | 54 (each corner with its seven supply and temperature points, and 30 samples at slow_cold, every run trimmed) | 33 to 81 s | 117 to 487 s |
+| startup | 3 | 59 to 77 s | 571 to 610 s |
+| noise | 3 | 32 to 60 s | 515 to 520 s |
+| power | 1 | 50 s | 613 s |
+| model | 3 | 30 to 44 s | 650 to 680 s |
+| logic | 1 | under 1 s | 687 s |
 
-The system bench is the long pole. Sign-off starts the runs in the order of the rows of the locked limits, so the three system runs start 850 to 990 s into the check and run alone for its last 430 to 470 s. Listing the benches longest first in the configuration did not change that order (1638 s in the second run), and it was taken back. Shortening the system and response benches themselves is still open.
+The system bench is still the long pole: sign-off starts the runs in the order of the rows of the locked limits, so its three runs start about 510 s into the spec check, and they run on after every other bench has finished at 867 s. CI had taken 35.6 and 36.3 minutes on the first drawing step and 37.0 minutes on this one before the changes below (e850e4b). The benches became shorter by an operating-point guess for every deck that takes operating points (response runs from 81 to 155 s on the first drawing step down to 33 to 81 s in this run), by steps of up to 100 ns in the start-up transients (their runs from 209 to 251 s down to 59 to 77 s, and the faults check from 376 to 132 s), and by the system bench's chgtol at its default instead of 1e-18 (12970 time points against 20070, same figures). The system bench also went from 10 to 5 ns steps, which made it about a third longer again but took 0.14 of the 0.18 dB of integration error at 2 MHz away (design failures, "Gear steps of 10 ns read the 2 MHz tone 0.18 dB low"). The attempts are listed in `doc/attempts/ci_time.md`.
 
 ## Testbenches
 
@@ -214,4 +215,4 @@ The logic bench (`benches/logic.py`) runs two Icarus benches on the RTL and on t
 - `doc/design_review.rst`: the design review's findings and what covers each.
 - `doc/failures.md`: design failures met so far, with cause and fix.
 - `doc/crossings.md`: the blocks' shortest benches at the crossings.
-- `doc/attempts/`: the recorded attempts at a row.
+- `doc/attempts/`: the recorded attempts at a row or target (common-mode settling, capacitor centroids, CI time).

@@ -19,7 +19,7 @@ which writes a configuration with the six corners below into `build/crossings/` 
 
 ## Results
 
-Every run took both biquads and the test buffer from their extraction with the drawn wells, and every other block from its schematic (`python3 scripts/crossings.py -j 8`, the command of `make crossings` with two more cores, on the third revision's second step at 4e2be60, whose layouts are the same shape for shape as those of today's scripts). It took 459 s. The bias bench sweeps supply and temperature itself at codes 0 and 31, so its figures depend only on process and passives. The response bench also runs its own supply and temperature points at each crossing's process and passives, and the worst of those is in its own column.
+Every run took both biquads and the test buffer from their extraction with the drawn wells, and every other block from its schematic (`python3 scripts/crossings.py -j 8`, the command of `make crossings` with two more cores, on the third revision's second step at 4e2be60, whose layouts are the same shape for shape as those of today's scripts). It took 459 s. Its settling times come from the start-up bench's 20 ns step limit of that commit; on the three sign-off corners the present 100 ns limit moved them by at most 0.012 us. The bias bench sweeps supply and temperature itself at codes 0 and 31, so its figures depend only on process and passives. The response bench also runs its own supply and temperature points at each crossing's process and passives, and the worst of those is in its own column.
 
 | Crossing | Trim code | Cutoff error | Worst cutoff error over 0.55 to 0.65 V and 0 to 70 C | Worst loop margin | Settling after the ramp | Final common mode off vdd/2 | Net gmb drift | DAC over dV drift | Load-gate margin |
 |---|---|---|---|---|---|---|---|---|---|

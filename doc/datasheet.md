@@ -133,7 +133,7 @@ Figures come from one `signoff sim signoff/bukaf.toml BENCH --corner CORNER --sa
 | Common-mode phase margin (cm_loop_pm) | worst of the lock, the master and four slaves, codes 0 and 31 | 45 deg | 69.0 deg | 71.4 deg | 62.9 deg | extracted | cmloop |
 | Common-mode settling (cm_settle) | supply ramp, outputs from either rail | 20 us | 6.2 us | 14.6 us | 4.1 us | extracted | startup |
 | Supply power (power) | 0.6 V, trimmed code, buffers off | 60 uW | 54.1 uW | | | extracted | power |
-| Function, whole macro (function_typical, function_corners) | trim_reg at transistor level, tones at 200 kHz and 2 MHz | 2 dB | 0.53 dB | 0.35 dB | 0.38 dB | extracted | system |
+| Function, whole macro (function_typical, function_corners) | trim_reg at transistor level, tones at 200 kHz and 2 MHz, 5 ns steps | 2 dB | 0.39 dB | 0.21 dB | 0.24 dB | extracted | system |
 | Gain at 200 kHz, whole macro | | | -0.06 dB | -0.05 dB | +0.07 dB | extracted | system |
 | Function, low-Q section alone (biquad_lq_function) | | 2 dB | 0.47 dB | 0.51 dB | 0.61 dB | extracted | block (biquad_lq) |
 | Function, high-Q section alone (biquad_hq_function) | | 2 dB | 1.07 dB | 0.92 dB | 1.14 dB | extracted | block (biquad_hq) |
@@ -142,7 +142,7 @@ Figures come from one `signoff sim signoff/bukaf.toml BENCH --corner CORNER --sa
 | Cutoff range, codes 0 to 31 | mission mode at the corner | | 693 to 1338 kHz | 570 to 1096 kHz | 864 to 1669 kHz | model | model records |
 | Cutoff drift, 0 to 70 C at the corner's supply | trimmed code held | | 1.19 % | 0.96 % | 1.18 % | model | model records |
 
-The function rows give the larger error of the 200 kHz and 2 MHz gains against the ideal Butterworth response. The model's cutoff is within 0.33 % of the transistors' at every code and at every temperature of its records. The model is differential only, and its HD3 is 4.3 to 5.1 dB lower than the transistors' at 100 mVpp, so its HD3 curve is an optimistic bound. Interpolated in log amplitude between the transistor points at 100 and 233 mVpp, the transistors reach -40 dB HD3 near 182 mVpp at tt.
+The function rows give the larger error of the 200 kHz and 2 MHz gains against the ideal Butterworth response. The whole-macro figures come from one transient at 5 ns steps, whose Gear integration still adds about 0.05 dB of loss at 2 MHz (at tt the 2 MHz gain read -24.49 dB against -24.45 dB with 2.5 ns breakpoints over the window), so the true errors are about 0.05 dB smaller; the section rows come from AC analyses and carry no such error. The model's cutoff is within 0.33 % of the transistors' at every code and at every temperature of its records. The model is differential only, and its HD3 is 4.3 to 5.1 dB lower than the transistors' at 100 mVpp, so its HD3 curve is an optimistic bound. Interpolated in log amplitude between the transistor points at 100 and 233 mVpp, the transistors reach -40 dB HD3 near 182 mVpp at tt.
 
 The trim register is judged by its own benches, at one corner because they run in Icarus and in the kit's Liberty.
 

@@ -235,3 +235,11 @@ Set-up was tried on a clean clone with only the system directories on PATH and H
 ## Symmetric supply tracks left the PSRR near the cutoff as it was
 
 The review traced the supply ripple that reaches the output at about -57 dB to the unequal coupling of p and m tracks to vdd. With the track orders made symmetric the p/m difference of every node's supply coupling fell from 5 to 6.6 fF to at most 0.25 fF, and the macro's differential PSRR without mismatch at tt went from -86.6 to -111.8 dB at 10 kHz, but only from -55.4 to -56.5 dB at 1 MHz (`signoff sim signoff/bukaf.toml rejection --corner tt --samples 0`, on d3e2877 and on this drawing). The term near the cutoff therefore comes from another p/m difference of the drawing, perhaps the cross-pair coupling of 1.26 fF or the capacitor arrays' row plan, and it was not traced. It stays 30 dB below the worst of the mismatch samples.
+
+## Gear steps of 10 ns read the 2 MHz tone 0.18 dB low
+
+The system bench measures its two tones in one transient, and ngspice's Gear integration, which the kit's devices need, damps a sinusoid by about the square of the step. On the system deck at tt, from ngspice runs of the bench's own deck with the step changed alone, the 2 MHz gain read -25.20 dB at 20 ns steps, -24.63 dB at 10 ns and -24.49 dB at 5 ns, and -24.45 dB with breakpoints every 2.5 ns over the measured window. The 10 ns step of every earlier run therefore added about 0.18 dB of loss at 2 MHz, which made function_typical and function_corners read 0.53, 0.35 and 0.38 dB at tt, slow_cold and fast_hot. The 2.5 ns run puts the tt figure at 0.35 dB, and the same step ratio puts the others near 0.16 and 0.19 dB. Since this filter already falls faster than the ideal response at 2 MHz, the damping made the figure worse, not better; a filter that fell slower would have had its error hidden. The bench now steps at 5 ns, about 0.05 dB from the converged value (0.39, 0.21 and 0.24 dB in CI), and its 200 kHz gain moved by less than 0.001 dB.
+
+## A tight chgtol cost the system bench half again its time points
+
+The system bench carried the register decks' chgtol of 1e-18 C from the time when no breakpoint grid kept a step off a clock edge. With the grid, the default chgtol took 12970 time points against 20070 at 10 ns steps, and ngspice ran the deck in 510 s against 847 s, with the same gains within 1.1e-4 dB and the same register words at all three corners. The grid itself cannot go: without it the run stopped at the first sclk edge with "timestep too small". Breakpoints are not a cheap way to shorten the step over a window either, since ngspice cuts the step after each one: 5 ns breakpoints over the last 25 us gave 32563 points.
