@@ -128,7 +128,7 @@ make setup     # apt packages, then the project's venv and its pip packages
 make ci        # tables, synthesis and gate netlist check, tests, then signoff run on each configuration
 ```
 
-The Python packages (pytest, matplotlib, numpy, gdstk and klayout) live in a virtual environment in `build/venv`, which `make setup` makes from the `python3` first on PATH and fills with pip. This works on a distribution's own Python, which refuses a pip install into itself (PEP 668), as well as under pyenv or a user's build. On Debian the venv needs `python3-venv`, which setup installs. The Makefile puts `build/venv/bin` first on the PATH it exports, so every recipe, the tests and every bench that `signoff` starts as `python3` run in the venv. `make clean` keeps the venv. To use another Python, remove `build/venv` and run `make setup` again. On a clean clone with PATH holding only the system directories, so that the venv came from Debian's own Python 3.13, `make setup` and then `make all test` passed (525 tests), and the power bench at tt read 54.09 uW through that venv, as it does under pyenv's Python 3.11. Magic's extraction needs a HOME: with HOME unset it crashed (exit -11) in `make gds`, so `.ci/run` sets HOME to `build/home` when it is unset or empty.
+The Python packages (pytest, matplotlib, numpy, gdstk and klayout) live in a virtual environment in `build/venv`, which `make setup` makes from the `python3` first on PATH and fills with pip. This works on a distribution's own Python, which refuses a pip install into itself (PEP 668), as well as under pyenv or a user's build. On Debian the venv needs `python3-venv`, which setup installs. The Makefile puts `build/venv/bin` first on the PATH it exports, so every recipe, the tests and every bench that `signoff` starts as `python3` run in the venv. `make clean` keeps the venv. To use another Python, remove `build/venv` and run `make setup` again. On a clean clone with PATH holding only the system directories, so that the venv came from Debian's own Python 3.13, `make setup` and then `make all test` passed (525 tests), and the power bench at tt read 54.09 uW through that venv, as it does under pyenv's Python 3.11. The whole `.ci/run` with HOME unset then passed on a clean clone of ea3cd79 both ways: under Debian's Python 3.13 with only the system directories on PATH in 25.9 minutes, and under pyenv's Python 3.11 in 26.7 minutes, each with SIGNOFF PASS for all four configurations. Magic's extraction needs a HOME: with HOME unset it crashed (exit -11) in `make gds`, so `.ci/run` sets HOME to `build/home` when it is unset or empty.
 
 A bench run by hand needs the same PATH, either by activating the venv or for one command:
 
