@@ -28,8 +28,7 @@ def probe(name, node):
 SLAVES = {f"{section}_node{node}": f"{section}_ng{node}" for section in ("lq", "hq") for node in (1, 2)}
 EDITS = {
     "bukaf_core": [
-        ("vcm vbp vbp vbt", "vcm vbp_drv vbp vbt"),
-        ("xcmfb vcm vngm vngm ", "xcmfb vcm vngm_drv vngm "),
+        ("vcm vbp vbp vngm vngm ", "vcm vbp_drv vbp vngm_drv vngm "),
         ("xlq inp inm midp midm vbp vngm vcm vdd vss biquad_lq",
          "xlq inp inm midp midm vbp vngm vcm vdd vss lq_ng1 lq_ng1_drv lq_ng2 lq_ng2_drv biquad_lq"),
         ("xhq midp midm outp outm vbp vngm vcm vdd vss biquad_hq",

@@ -115,6 +115,10 @@ def run(corner):
     session.alter("vdt", 0)
     session.set_temperature(corner.temp)
     bench.transient_options(session)
+    # At fast_hot with the words of code 6, Newton failed to converge at the sclk edge at 24 us
+    # under reltol 1e-4 (timestep too small); more iterations (itl4 40) or a lower gmin did not
+    # help, and a tighter reltol passes it in about the same time.
+    session.command("option reltol=5e-5")
     start = loads[-1] + SETTLE
     stop = start + WINDOW_PERIODS / TONES[0]
     session.command("save v(inp) v(inm) v(outp) v(outm) " +

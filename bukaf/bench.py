@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # Every analog block of the macro. The sign-off netlist holds the blocks that its
 # configuration lists as cells (schematic or extracted); the rest come from circuits/.
 BLOCKS = ("gm_cell", "cm_slave", "error_amp", "vcm_ref", "test_buffer",
-          "biquad_lq", "biquad_hq", "bias_dac", "cmfb_master", "bukaf_core")
+          "biquad_lq", "biquad_hq", "bias_dac", "cmfb_master", "bias_core", "bukaf_core")
 
 TRIM_VDD = 0.6
 TRIM_TEMP = 27.0

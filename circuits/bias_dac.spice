@@ -77,9 +77,10 @@ xrzy gn gzy vss rhigh w=0.5u l=60u
 xccy gzy y cap_cmim w=25u l=25u
 
 * LOCK LOOP
-* holds x at wa; 7.4 pF and 52 kOhm on vbp put a zero near the pole of x
+* holds x at wa; 7.4 pF and 104 kOhm on vbp put a zero near 200 kHz, by the pole of x with the
+* drawn node's 70 fF (52 kOhm left 51 degrees of margin at fast_hot)
 xealock x wa vbp vbl vdd vss error_amp
-xrc vbp vc vss rppd w=0.5u l=100u
+xrc vbp vc vss rppd w=0.5u l=200u
 xcc vc vdd cap_cmim w=70u l=70u
 
 * LOCAL LOOP BIAS

@@ -10,9 +10,8 @@ xhq midp midm outp outm vbp vngm vcm vdd vss biquad_hq
 * BIAS AND COMMON MODE
 * vbp and vngm are each joined to their replica's gate here, so that a testbench can open
 * the gmb lock and the master loop at this level
-xref vcm vdd vss vcm_ref
-xdac iref code0 code1 code2 code3 code4 test_en vcm vbp vbp vbt vbt_test vdd vdd_test vss bias_dac
-xcmfb vcm vngm vngm vbp vbt vdd vss cmfb_master
+xbias iref code0 code1 code2 code3 code4 test_en vcm vbp vbp vngm vngm vbt_test vdd vdd_test vss
++ bias_core
 
 * TEST BUFFERS
 xtbi inp inm tbi_p tbi_m vbt_test vdd_test vss test_buffer
@@ -22,5 +21,9 @@ xtbo outp outm tbo_p tbo_m vbt_test vdd_test vss test_buffer
 * estimate for the runs between the biquads and to the buffers
 xwmp midp vss cparasitic c=30f
 xwmm midm vss cparasitic c=30f
+* estimate for the spine from the bias core into both sections
+xwvbp vbp vss cparasitic c=60f
+xwvngm vngm vss cparasitic c=60f
+xwvcm vcm vss cparasitic c=60f
 
 .ends bukaf_core

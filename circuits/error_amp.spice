@@ -13,9 +13,9 @@ xmb out vbt vdd inn sg13_lv_pmos w=10u l=4u ng=2
 
 * MIRROR LOAD
 * L 16u, since the load's output conductance sets the gain (17 at tt, against 9 with 2u/4u
-* inputs and L 8u loads)
-xmna da da vss vss sg13_lv_nmos w=2u l=16u
-xmnb out da vss vss sg13_lv_nmos w=2u l=16u
+* inputs and L 8u loads); two 1u fingers each, so that the halves interleave
+xmna da da vss vss sg13_lv_nmos w=2u l=16u ng=2
+xmnb out da vss vss sg13_lv_nmos w=2u l=16u ng=2
 
 * N-WELL CAPACITANCE
 * estimate, one well of 12u x 8u for each input

@@ -98,7 +98,7 @@ def dummy_poly(row, width, length, tie):
     row.x += length
 
 
-def mos(row, kind, width, length, diffusions, gates, well=None, rail=None):
+def mos(row, kind, width, length, diffusions, gates, well=None, rail=None, dummy=None):
     """Fingers in one Activ between two dummy poly lines; diffusions and gates alternate, their nets
     left to right. A PMOS has its own n-well, tapped at both ends. Diffusions on the rail net go
     down to the row's rail instead of up."""
@@ -110,7 +110,7 @@ def mos(row, kind, width, length, diffusions, gates, well=None, rail=None):
             tap(row, width, well)
             row.x += POLY_GAP
     tie = "vdd" if kind == "p" else "vss"
-    dummy_poly(row, width, length, tie)
+    dummy_poly(row, width, dummy or length, tie)
     row.x += POLY_GAP
     x0 = row.x
     pitch = length + 0.38
@@ -139,9 +139,9 @@ def mos(row, kind, width, length, diffusions, gates, well=None, rail=None):
             row.strip(middle, bar + 0.02, gates[first])
             first = n
     row.x = end + POLY_GAP
-    dummy_poly(row, width, length, tie)
+    dummy_poly(row, width, dummy or length, tie)
     if kind == "p":
-        rect(PSD, x0 - POLY_GAP - length - 0.1, y - 0.3, row.x + 0.1, bar + 0.4)
+        rect(PSD, x0 - POLY_GAP - (dummy or length) - 0.1, y - 0.3, row.x + 0.1, bar + 0.4)
         if well:
             row.x += POLY_GAP
             tap(row, width, well)
@@ -181,7 +181,7 @@ def bar(x, y, length, dummy=False):
 
 # CELLS
 
-def gm_pmos(row, wells, fingers):
+def gm_pmos(row, wells, fingers, gate="vbp"):
     """One line of an input quad, two wells side by side. Each well holds half an input and half
     the opposite dummy, which shares the well; wells: (well net, drain, dummy drain, mirrored).
     With an odd count per well the Activ ends in the two drains and the halves meet on a source,
@@ -192,7 +192,7 @@ def gm_pmos(row, wells, fingers):
     for well, drain, dummy_drain, mirrored in wells:
         diffusions = ["vdd" if (count - k) % 2 == 0 else drain for k in range(count + 1)]
         diffusions += [dummy_drain if k % 2 == 0 else "vdd" for k in range(count)]
-        gates = ["vbp"] * count + ["vdd"] * count
+        gates = [gate] * count + ["vdd"] * count
         if mirrored:
             diffusions, gates = diffusions[::-1], gates[::-1]
         mos(row, "p", WF, 0.5, diffusions, gates, well=well, rail="vdd")
@@ -324,15 +324,19 @@ def trunk_xs(trunks, net):
     return [x for x, name in trunks if name == net]
 
 
-def bank(row, order, trunks, reach):
+def bank(row, order, trunks, reach, pitch=TRACK_PITCH):
     """Metal2 tracks above the row, bottom to top in the given order (supplies may repeat), each
     strip to the lowest track of its net. Every track runs on to its trunks; a supply track spans
     the whole row; the p and m tracks of a pair span the same length."""
     nets = {net for _, _, net in row.strips}
     tracks = []
+    place = 0
     for net in order:
-        if net in SUPPLIES or (net in nets and net not in [name for name, _ in tracks]):
-            tracks.append((net, round((row.top + 1.0 + len(tracks) * TRACK_PITCH) / 0.01) * 0.01))
+        if net is None:  # an empty place, which keeps a high-impedance track's neighbours away
+            place += 1
+        elif net in SUPPLIES or (net in nets and net not in [name for name, _ in tracks]):
+            tracks.append((net, round((row.top + 1.0 + place * pitch) / 0.01) * 0.01))
+            place += 1
     missing = nets - {name for name, _ in tracks}
     if missing:
         raise ValueError(f"no track for {sorted(missing)}")
@@ -661,10 +665,10 @@ def section(name):
     return draw.cell
 
 
-def main(name, argv):
-    target = Path(argv[1] if len(argv) > 1 else f"build/gds/{name}.gds")
+def write(cell, target):
+    """The leaf's GDS at target, and beside it the outline and net of every n-well that it drew."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(section(name))
+    library.add(cell)
     target.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(target)
 
@@ -673,3 +677,7 @@ def main(name, argv):
         handle.write("net,x0,y0,x1,y1\n")
         for net, *box in wells:
             handle.write(",".join([net or ""] + [f"{value:.3f}" for value in box]) + "\n")
+
+
+def main(name, argv):
+    write(section(name), Path(argv[1] if len(argv) > 1 else f"build/gds/{name}.gds"))

@@ -1,6 +1,6 @@
-# LAYOUT OF THE TWO BIQUADS AND THE TEST BUFFER
+# LAYOUT OF THE TWO BIQUADS, THE TEST BUFFER AND THE BIAS CORE
 SECTIONS := biquad_lq biquad_hq
-LEAVES := $(SECTIONS) test_buffer
+LEAVES := $(SECTIONS) test_buffer bias_core
 LAYOUT_GDS := $(LEAVES:%=build/gds/%.gds)
 LVS_NETLIST := $(LEAVES:%=build/lvs/%.spice)
 PEX_NETLIST := $(LEAVES:%=build/pex/%.spice)
@@ -16,6 +16,9 @@ build/gds/%.gds: layout/%.py layout/sections.py layout/draw.py scripts/cap_units
 build/gds/test_buffer.gds: layout/test_buffer.py layout/draw.py
 	$(PYTHON) layout/test_buffer.py $@
 
+build/gds/bias_core.gds: layout/bias_core.py layout/bias_parts.py layout/sections.py layout/draw.py
+	$(PYTHON) layout/bias_core.py $@
+
 # Magic's extraction through sign-off, with the drawn wells' capacitance added. The extraction
 # runs on a copy of the configuration without its extracted key, which names this very file.
 build/pex/%.spice: build/gds/%.gds build/lvs/%.spice scripts/well_loads.py signoff/%.toml
@@ -24,9 +27,29 @@ build/pex/%.spice: build/gds/%.gds build/lvs/%.spice scripts/well_loads.py signo
 	signoff extract $(@D)/$*_magic.toml $*
 	$(PYTHON) scripts/well_loads.py build/extracted/$*.spice build/gds/$*.wells.csv --cell $* -o $@
 
+# The bias core is mostly unit devices in parallel, each of which Magic writes on its own, and
+# simulating them one by one made the macro's benches 40 % slower, so they are merged first.
+build/pex/bias_core.spice: build/gds/bias_core.gds build/lvs/bias_core.spice scripts/well_loads.py \
+  scripts/parallel_devices.py signoff/bias_core.toml
+	mkdir -p $(@D)
+	sed '/^extracted = /d' signoff/bias_core.toml > $(@D)/bias_core_magic.toml
+	signoff extract $(@D)/bias_core_magic.toml bias_core
+	$(PYTHON) scripts/parallel_devices.py build/extracted/bias_core.spice --cell bias_core \
+	  -o $(@D)/bias_core_merged.spice
+	$(PYTHON) scripts/well_loads.py $(@D)/bias_core_merged.spice build/gds/bias_core.wells.csv \
+	  --cell bias_core -o $@
+
 # The n-well estimates of gm_cell and cm_slave are kit cparasitic instances, which LVS takes for
 # ideal capacitors, so the netlist that the layout is compared with leaves them out.
 build/lvs/%.spice: circuits/%.spice $(LVS_CELLS)
+	mkdir -p $(@D)
+	awk 'tolower($$4) != "cparasitic"' $^ > $@
+
+BIAS_CORE_CELLS := circuits/bias_dac.spice circuits/cmfb_master.spice circuits/vcm_ref.spice \
+  circuits/error_amp.spice
+
+# the bias core's n-well and wire estimates are cparasitic instances too
+build/lvs/bias_core.spice: circuits/bias_core.spice $(BIAS_CORE_CELLS)
 	mkdir -p $(@D)
 	awk 'tolower($$4) != "cparasitic"' $^ > $@
 

@@ -21,12 +21,13 @@ CROSSINGS = {
 }
 
 # shortest bench of each block: the lock and DAC (bias), the filter cells and buffers through
-# the trim (response), the master and slave loops (cmloop), start-up of every loop (startup)
-BENCHES = ("bias", "response", "cmloop", "startup")
+# the trim (response), the master and slave loops (cmloop), start-up of every loop (startup);
+# the drawn bias core also runs its own bench alone (bias_core:bias)
+BENCHES = ("bias", "response", "cmloop", "startup", "bias_core:bias")
 
 
-def configuration():
-    lines = ['include = "signoff/bukaf.toml"', ""]
+def configuration(include="signoff/bukaf.toml"):
+    lines = [f'include = "{include}"', ""]
     for name, (process, vdd, temp, passives, vdd_test) in CROSSINGS.items():
         lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}",
                   f"temp = {temp}", f'res = "{passives}"', f'cap = "{passives}"',
@@ -42,22 +43,24 @@ def main():
 
     folder = ROOT / "build" / "crossings"
     folder.mkdir(parents=True, exist_ok=True)
-    config = folder / "crossings.toml"
-    config.write_text(configuration())
 
     failed = []
-    for bench in args.benches:
+    for entry in args.benches:
+        leaf, _, bench = entry.rpartition(":")
+        name = f"{leaf}_{bench}" if leaf else bench
+        config = folder / f"crossings{'_' + leaf if leaf else ''}.toml"
+        config.write_text(configuration(f"signoff/{leaf}.toml" if leaf else "signoff/bukaf.toml"))
         command = ["signoff", "sim", str(config.relative_to(ROOT)), bench,
                    "--corner", ",".join(CROSSINGS), "--samples", "0", "-j", str(args.cores),
-                   "--out", str((folder / bench).relative_to(ROOT))]
+                   "--out", str((folder / name).relative_to(ROOT))]
         print("$ " + " ".join(command), flush=True)
         run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        (folder / f"{bench}.log").write_text(run.stdout + run.stderr)
+        (folder / f"{name}.log").write_text(run.stdout + run.stderr)
         for line in run.stdout.splitlines():
             if line.startswith(f"{bench} ") or line.startswith("row "):
                 print(line, flush=True)
         if run.returncode != 0:
-            failed.append(f"{bench} (exit {run.returncode})")
+            failed.append(f"{entry} (exit {run.returncode})")
     if failed:
         print("crossing runs that failed: " + ", ".join(failed))
         sys.exit(1)

@@ -265,7 +265,7 @@ def _command(name, corner):
 def _source(summary):
     cells = summary["source"]["netlist_cells"]
     drawn = ", ".join(f"{'extracted' if section in cells else 'schematic'} {section}"
-                      for section in ("biquad_lq", "biquad_hq", "test_buffer"))
+                      for section in ("biquad_lq", "biquad_hq", "test_buffer", "bias_core"))
     return (f"The model is `model/bukaf.va` with its parameters taken in the same process from the "
             f"model bench's block decks (the gmb lock, every cell size with its slaves and the test "
             f"buffer, and the node capacitors) on the {summary['corner']} netlist of signoff/bukaf.toml "

@@ -18,7 +18,7 @@ class SampleError(Exception):
     pass
 
 
-def read_figures(path):
+def read_figures(path, wanted=FIGURES):
     figures = {}
     for line in Path(path).read_text().splitlines():
         match = LINE.match(line.strip())
@@ -28,22 +28,22 @@ def read_figures(path):
             figures[match.group(1)] = float(match.group(2))
         except ValueError:
             raise SampleError(f"{path}: {line.strip()!r} is no number") from None
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [name for name in wanted if name not in figures]
     if missing:
         raise SampleError(f"{path}: no {', '.join(missing)}")
-    code = figures["trim_code"]
+    code = figures.get("trim_code", 0)
     if code != int(code) or not 0 <= code <= TOP_CODE:
         raise SampleError(f"{path}: trim_code {code} is no code")
     return figures
 
 
-def collect(runs, corner, samples):
-    folder = Path(runs) / "spec" / "response"
+def collect(runs, corner, samples, bench="response", wanted=FIGURES):
+    folder = Path(runs) / "spec" / bench
     found = {}
     for path in folder.glob(f"{corner}_sample_*/command.log"):
         number = path.parent.name[len(corner) + len("_sample_"):]
         if number.isdigit():
-            found[int(number)] = read_figures(path)
+            found[int(number)] = read_figures(path, wanted)
     wanted = set(range(1, samples + 1))
     if set(found) != wanted:
         missing = sorted(wanted - set(found))

@@ -45,9 +45,8 @@ def read_wells(path):
     return loads
 
 
-def add_loads(netlist, loads, cell, substrate="vss"):
-    """The netlist's lines with one capacitor a well net before the cell's .ends."""
-    lines = netlist.splitlines()
+def span(lines, cell):
+    """Indices of the cell's .subckt line and of its .ends line."""
     header = [index for index, line in enumerate(lines)
               if line.lower().split()[:2] == [".subckt", cell.lower()]]
     if len(header) != 1:
@@ -56,10 +55,17 @@ def add_loads(netlist, loads, cell, substrate="vss"):
                 if lines[index].lower().split()[:1] == [".ends"]), None)
     if end is None:
         raise ValueError(f"subcircuit {cell} has no .ends")
+    return header[0], end
+
+
+def add_loads(netlist, loads, cell, substrate="vss"):
+    """The netlist's lines with one capacitor a well net before the cell's .ends."""
+    lines = netlist.splitlines()
+    header, end = span(lines, cell)
 
     # every net named by a device or a port of the cell
-    nets = set(lines[header[0]].split()[2:])
-    for line in lines[header[0] + 1:end]:
+    nets = set(lines[header].split()[2:])
+    for line in lines[header + 1:end]:
         words = line.split()
         if words and words[0][0].lower() in "xmcr":
             nets.update(word for word in words[1:] if "=" not in word)

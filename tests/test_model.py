@@ -490,7 +490,7 @@ def test_read_summary_rejects_missing_or_garbled_files(tmp_path, text):
 def test_render_names_the_command_source_and_figures():
     text = records.render("codes", "tt", _summary())
     assert "model_codes --corner tt" in text
-    assert "(schematic biquad_lq, extracted biquad_hq, schematic test_buffer, every other block" in text
+    assert "(schematic biquad_lq, extracted biquad_hq, schematic test_buffer, schematic bias_core, every other block" in text
     assert "within 0.27 % of the transistors' at every code (worst at code 1)" in text
     assert "| 1 | 740.00 | 738.00 | 0.2710 |" in text
     assert "| c_lq1 | 2.9000 pF |" in text

@@ -110,39 +110,41 @@ The operating load must be connected while the macro is trimmed, because the out
 
 Every analog figure is taken after the production trim at 0.6 V and 27 C, in mission mode at the corner. The corners are tt (0.6 V, 27 C), slow_cold (ss transistors, wcs passives, 0.55 V, 0 C) and fast_hot (ff transistors, bcs passives, 0.65 V, 70 C). The source column says which netlist made each figure:
 
-- extracted: both biquads and both test buffers from their extracted layout with the drawn wells' capacitance added, every other block on its schematic with estimated well and wire capacitance;
+- extracted: both biquads, both test buffers and the bias core from their extracted layout with the drawn wells' capacitance added, the levels above them on their schematics with estimated wire capacitance;
 - model: the Verilog-A model, with its parameters from block benches at the same corner.
 
-Figures come from one `signoff sim signoff/bukaf.toml BENCH --corner CORNER --samples 0` run for each bench and corner of this revision (BENCH as named in the bench column), the mismatch row from `--corner slow_cold --samples 30`, the fast_hot samples from `make trim-samples` (`--corner fast_hot --samples 30`), the section rows from `signoff sim signoff/biquad_lq.toml block` and `signoff sim signoff/biquad_hq.toml block`, and the buffer row from `signoff run signoff/test_buffer.toml`.
+Figures come from the spec check of `signoff run signoff/bukaf.toml --only spec` on this revision (BENCH as named in the bench column, the mismatch row over 30 samples at slow_cold), the whole macro's function at every corner from `signoff sim signoff/bukaf.toml system --corner tt,slow_cold,fast_hot`, the fast_hot samples from `make trim-samples` (`--corner fast_hot --samples 30`), the lock's spread from `make lock-sigma`, and the leaves' rows from `signoff sim` of the benches of `signoff/biquad_lq.toml`, `signoff/biquad_hq.toml`, `signoff/test_buffer.toml` and `signoff/bias_core.toml` at the three corners.
 
 | Parameter | Conditions | Limit | tt | slow_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|
-| Trimmed code | trim at 0.6 V, 27 C | | 14 | 24 | 5 | extracted | response |
-| Cutoff error (cutoff_supply) | 0.55, 0.6 and 0.65 V at 27 C, code held | 4 % | 2.39 % | 2.55 % | 2.58 % | extracted | response |
-| Cutoff error (cutoff_temperature) | 0 and 70 C at 0.55 and 0.65 V, code held | 8 % | 3.40 % | 3.37 % | 3.98 % | extracted | response |
-| Cutoff shift, 20 fF more a side after trim | | 0.5 % | 0.24 % | 0.21 % | 0.26 % | extracted | response |
-| Output common mode, worst node pair from vdd/2 | after trim, at the corner | 40 mV | 0.9 mV | 2.4 mV | 3.7 mV | extracted | response |
-| Output common mode, worst node pair from vdd/2 | after trim, 0.55 and 0.65 V, 0 to 70 C | | 6.2 mV | 8.8 mV | 3.7 mV | extracted | response |
-| Trim yield (trim_yield) | 30 fixed-seed mismatch samples | 28 of 30 | | 30 of 30 (codes 20 to 29) | | extracted | response |
-| Trimmed codes of 30 samples | 30 fixed-seed mismatch samples, `make trim-samples` | | | 20 to 29 | 2 to 9 (all within 2.79 %) | extracted | response |
-| Attenuation at 4 MHz (atten_4mhz, stretch) | | 44 dB | 48.5 dB | 48.3 dB | 48.6 dB | extracted | response |
-| HD3 (hd3) | 100 mVpp differential at 330 kHz from 10 kOhm | -38 dB | -50.4 dB | -51.1 dB | -48.9 dB | extracted | distortion |
-| HD3 | 100 mVpp at 330 kHz | | -54.8 dB | -56.2 dB | -53.2 dB | model | model records |
-| Amplitude for HD3 of -40 dB | 330 kHz | | 233 mVpp | 252 mVpp | 212 mVpp | model | model records |
-| Output noise (noise) | 10 kHz to 1.1 MHz, from .noise | 350 uV rms | 281.5 uV | 270.1 uV | 295.2 uV | extracted | noise |
-| Common-mode phase margin (cm_loop_pm) | worst of the lock, the master and four slaves, codes 0 and 31 | 45 deg | 69.0 deg | 71.4 deg | 62.9 deg | extracted | cmloop |
-| Common-mode settling (cm_settle) | supply ramp, outputs from either rail | 20 us | 6.2 us | 14.6 us | 4.1 us | extracted | startup |
-| Supply power (power) | 0.6 V, trimmed code, buffers off | 60 uW | 54.1 uW | | | extracted | power |
-| Function, whole macro (function_typical, function_corners) | trim_reg at transistor level, tones at 200 kHz and 2 MHz, 5 ns steps | 2 dB | 0.39 dB | 0.21 dB | 0.24 dB | extracted | system |
-| Gain at 200 kHz, whole macro | | | -0.06 dB | -0.05 dB | +0.07 dB | extracted | system |
-| Function, low-Q section alone (biquad_lq_function) | | 2 dB | 0.47 dB | 0.51 dB | 0.61 dB | extracted | block (biquad_lq) |
-| Function, high-Q section alone (biquad_hq_function) | | 2 dB | 1.07 dB | 0.92 dB | 1.14 dB | extracted | block (biquad_hq) |
+| Trimmed code | trim at 0.6 V, 27 C | | 15 | 25 | 6 | extracted | response |
+| Cutoff error (cutoff_supply) | 0.55, 0.6 and 0.65 V at 27 C, code held | 4 % | 2.02 % | 1.83 % | 2.09 % | extracted | response |
+| Cutoff error (cutoff_temperature) | 0 and 70 C at 0.55 and 0.65 V, code held | 8 % | 3.15 % | 2.89 % | 3.30 % | extracted | response |
+| Cutoff shift, 20 fF more a side after trim | | 0.5 % | 0.20 % | 0.23 % | 0.22 % | extracted | response |
+| Output common mode, worst node pair from vdd/2 | after trim, at the corner | 40 mV | 1.0 mV | 2.5 mV | 3.8 mV | extracted | response |
+| Output common mode, worst node pair from vdd/2 | after trim, 0.55 and 0.65 V, 0 to 70 C | | 6.2 mV | 8.9 mV | 3.8 mV | extracted | response |
+| Trim yield (trim_yield) | 30 fixed-seed mismatch samples | 28 of 30 | | 30 of 30 (codes 20 to 28) | | extracted | response |
+| Trimmed codes of 30 samples | 30 fixed-seed mismatch samples, `make trim-samples` | | | 20 to 28 (all within 2.59 %) | 2 to 8 (all within 2.09 %) | extracted | response |
+| Attenuation at 4 MHz (atten_4mhz, stretch) | | 44 dB | 47.9 dB | 47.8 dB | 47.8 dB | extracted | response |
+| HD3 (hd3) | 100 mVpp differential at 330 kHz from 10 kOhm | -38 dB | -50.6 dB | -51.3 dB | -49.0 dB | extracted | distortion |
+| HD3 | 100 mVpp at 330 kHz | | -54.7 dB | -56.1 dB | -53.1 dB | model | model records |
+| Amplitude for HD3 of -40 dB | 330 kHz | | 232 mVpp | 251 mVpp | 211 mVpp | model | model records |
+| Output noise (noise) | 10 kHz to 1.1 MHz, from .noise | 350 uV rms | 279.6 uV | 268.7 uV | 292.7 uV | extracted | noise |
+| Common-mode phase margin (cm_loop_pm) | worst of the lock, the master and four slaves, codes 0 and 31 | 45 deg | 62.3 deg | 67.6 deg | 55.8 deg | extracted | cmloop |
+| Common-mode settling (cm_settle) | supply ramp, outputs from either rail | 20 us | 6.0 us | 15.0 us | 4.3 us | extracted | startup |
+| Supply power (power) | 0.6 V, trimmed code, buffers off | 60 uW | 55.2 uW | | | extracted | power |
+| Function, whole macro (function_typical, function_corners) | trim_reg at transistor level, tones at 200 kHz and 2 MHz, 5 ns steps | 2 dB | 0.24 dB | 0.30 dB | 0.56 dB | extracted | system |
+| Gain at 200 kHz, whole macro | | | -0.05 dB | -0.05 dB | +0.08 dB | extracted | system |
+| Function, low-Q section alone (biquad_lq_function) | | 2 dB | 0.47 dB | 0.51 dB | 0.63 dB | extracted | block (biquad_lq) |
+| Function, high-Q section alone (biquad_hq_function) | | 2 dB | 1.07 dB | 0.93 dB | 1.15 dB | extracted | block (biquad_hq) |
 | Input capacitance step, test against mission mode (test_buffer_function) | at 1 MHz, either input, 10 pF probe | 10 fF | 0.72 fF | 0.68 fF | 0.75 fF | extracted | block (test_buffer) |
-| Model agreement (model_agreement) | trimmed cutoff, same corner and code | 3 % | 0.31 % | 0.31 % | 0.16 % | model against extracted | model |
-| Cutoff range, codes 0 to 31 | mission mode at the corner | | 693 to 1338 kHz | 570 to 1096 kHz | 864 to 1669 kHz | model | model records |
-| Cutoff drift, 0 to 70 C at the corner's supply | trimmed code held | | 1.19 % | 0.96 % | 1.18 % | model | model records |
+| Net gmb drift of a probe cell on the bias core alone (bias_core_function) | codes 0 and 31, 0.55 to 0.65 V, 0 to 70 C | 2.5 % | 1.15 % | 1.37 % | 0.93 % | extracted | bias (bias_core) |
+| Lock spread, sigma over mean of a probe cell's gmb | 40 samples, 0.6 V, 27 C, codes 0 and 31 | | 2.71 to 2.75 % | 2.57 to 2.59 % | 2.91 to 2.95 % | extracted | bias (bias_core), `make lock-sigma` |
+| Model agreement (model_agreement) | trimmed cutoff, same corner and code | 3 % | 0.09 % | 0.12 % | 0.32 % | model against extracted | model |
+| Cutoff range, codes 0 to 31 | mission mode at the corner | | 693 to 1338 kHz | 570 to 1096 kHz | 863 to 1669 kHz | model | model records |
+| Cutoff drift, 0 to 70 C at the corner's supply | trimmed code held | | 1.01 % | 1.03 % | 1.17 % | model | model records |
 
-The function rows give the larger error of the 200 kHz and 2 MHz gains against the ideal Butterworth response. The whole-macro figures come from one transient at 5 ns steps, whose Gear integration still adds about 0.05 dB of loss at 2 MHz (at tt the 2 MHz gain read -24.49 dB against -24.45 dB with 2.5 ns breakpoints over the window), so the true errors are about 0.05 dB smaller; the section rows come from AC analyses and carry no such error. The model's cutoff is within 0.33 % of the transistors' at every code and at every temperature of its records. The model is differential only, and its HD3 is 4.3 to 5.1 dB lower than the transistors' at 100 mVpp, so its HD3 curve is an optimistic bound. Interpolated in log amplitude between the transistor points at 100 and 233 mVpp, the transistors reach -40 dB HD3 near 182 mVpp at tt.
+The function rows give the larger error of the 200 kHz and 2 MHz gains against the ideal Butterworth response. The whole-macro figures come from one transient at 5 ns steps, whose Gear integration still adds about 0.05 dB of loss at 2 MHz (at tt on the netlist of the previous drawing step the 2 MHz gain read -24.49 dB against -24.45 dB with 2.5 ns breakpoints over the window), so the true errors are about 0.05 dB smaller; the section rows come from AC analyses and carry no such error. The model's cutoff is within 0.46 % of the transistors' at every code and at every temperature of its records (0.12 % at tt and slow_cold). The model is differential only, and its HD3 is 4.1 to 4.8 dB lower than the transistors' at 100 mVpp, so its HD3 curve is an optimistic bound. Interpolated in log amplitude between the transistor points at 100 and 232 mVpp, the transistors reach -40 dB HD3 near 184 mVpp at tt.
 
 The trim register is judged by its own benches, at one corner because they run in Icarus and in the kit's Liberty.
 
@@ -160,29 +162,29 @@ The kit's Liberty covers 1.08 to 1.32 V only, so the register's operation on the
 
 The rail is shared with the chip's logic, so supply ripple reaches the filter. The inputs see vdd on their sources, so a supply step enters as a common-mode input, and only mismatch turns it differential. The circuit is drawn alike for p and m, so its differential PSRR and offset come mostly from mismatch. The figures below come from mismatch samples, and those of the extraction without mismatch follow them. The specification has no row for them, and they gate nothing.
 
-They come from `make rejection`, which runs `signoff sim signoff/bukaf.toml rejection --corner tt,slow_cold,fast_hot --samples 8 -j 8` (seeds 1 to 8 at each corner, both biquads and the test buffer extracted, every other block on its schematic; run at 4e2be60, whose layouts are the same shape for shape as today's, in 103 s) and writes the table with `python3 -m benches.rejection table`. Each sample is trimmed at 0.6 V and 27 C and read in mission mode at its corner, with the input common mode held at half the corner's supply. PSRR is the differential output over an AC on vdd, the common-mode rejection is the differential gain at 100 kHz over the differential output for a common-mode input, and the offset is the differential output at the operating point.
+They come from `make rejection`, which runs `signoff sim signoff/bukaf.toml rejection --corner tt,slow_cold,fast_hot --samples 8` (seeds 1 to 8 at each corner, both biquads, the test buffer and the bias core extracted, the levels above them on their schematics; run on this revision with `-j 4`) and writes the table with `python3 -m benches.rejection table`. Each sample is trimmed at 0.6 V and 27 C and read in mission mode at its corner, with the input common mode held at half the corner's supply. PSRR is the differential output over an AC on vdd, the common-mode rejection is the differential gain at 100 kHz over the differential output for a common-mode input, and the offset is the differential output at the operating point.
 
 | Figure | Corner | Median | Worst | Worst sample |
 |---|---|---|---|---|
-| Differential PSRR at 10 kHz (dB) | tt | -42.9 | -37.8 | seed 8 |
-| Differential PSRR at 10 kHz (dB) | slow_cold | -42.6 | -36.7 | seed 8 |
-| Differential PSRR at 10 kHz (dB) | fast_hot | -42.9 | -37.7 | seed 8 |
-| Differential PSRR at 1 MHz (dB) | tt | -29.7 | -25.7 | seed 4 |
-| Differential PSRR at 1 MHz (dB) | slow_cold | -29.3 | -25.4 | seed 4 |
-| Differential PSRR at 1 MHz (dB) | fast_hot | -30.5 | -26.4 | seed 4 |
-| Differential PSRR, highest from 10 kHz to 2 MHz (dB) | tt | -28.4 | -25.1 | seed 4, 873 kHz |
-| Differential PSRR, highest from 10 kHz to 2 MHz (dB) | slow_cold | -28.1 | -24.9 | seed 4, 873 kHz |
-| Differential PSRR, highest from 10 kHz to 2 MHz (dB) | fast_hot | -29.0 | -25.8 | seed 4, 873 kHz |
+| Differential PSRR at 10 kHz (dB) | tt | -43.0 | -38.0 | seed 8 |
+| Differential PSRR at 10 kHz (dB) | slow_cold | -42.7 | -36.8 | seed 8 |
+| Differential PSRR at 10 kHz (dB) | fast_hot | -43.0 | -37.8 | seed 8 |
+| Differential PSRR at 1 MHz (dB) | tt | -29.8 | -25.9 | seed 4 |
+| Differential PSRR at 1 MHz (dB) | slow_cold | -29.7 | -25.7 | seed 4 |
+| Differential PSRR at 1 MHz (dB) | fast_hot | -30.6 | -26.4 | seed 4 |
+| Differential PSRR, highest from 10 kHz to 2 MHz (dB) | tt | -28.4 | -25.1 | seed 4, 833 kHz |
+| Differential PSRR, highest from 10 kHz to 2 MHz (dB) | slow_cold | -27.8 | -25.1 | seed 4, 873 kHz |
+| Differential PSRR, highest from 10 kHz to 2 MHz (dB) | fast_hot | -29.1 | -25.9 | seed 4, 873 kHz |
 | Common-mode to differential rejection at 100 kHz (dB) | tt | 36.9 | 30.4 | seed 8 |
-| Common-mode to differential rejection at 100 kHz (dB) | slow_cold | 36.3 | 29.7 | seed 8 |
+| Common-mode to differential rejection at 100 kHz (dB) | slow_cold | 36.2 | 29.7 | seed 8 |
 | Common-mode to differential rejection at 100 kHz (dB) | fast_hot | 37.8 | 31.3 | seed 8 |
 | DC differential output offset, magnitude (mV) | tt | 1.0 | 9.0 | seed 4 |
-| DC differential output offset, magnitude (mV) | slow_cold | 1.3 | 9.2 | seed 4 |
+| DC differential output offset, magnitude (mV) | slow_cold | 1.3 | 9.1 | seed 4 |
 | DC differential output offset, magnitude (mV) | fast_hot | 0.8 | 8.6 | seed 4 |
 
-The worst PSRR sits near 0.9 MHz, where the high-Q section peaks. The offset's median is about 1 mV and its worst 9.2 mV, in one of the 24 samples (seed 4). With the input quads drawn compactly about their centres the worst offset fell from 16.2 mV, and the median from 4.0 to 5.6 mV, against the runs of the first drawing step. The worst PSRR at 10 kHz moved from -39.3 to -36.7 dB, in seed 8.
+The worst PSRR sits near 0.8 to 0.9 MHz, where the high-Q section peaks. The offset's median is about 1 mV and its worst 9.1 mV, in one of the 24 samples (seed 4). With the input quads drawn compactly about their centres the worst offset fell from 16.2 mV, and the median from 4.0 to 5.6 mV, against the runs of the first drawing step. The drawn bias core moved no figure by more than 0.4 dB or 0.1 mV against the same samples with the bias core on its schematic.
 
-Without mismatch the extracted macro reads -111.8 dB at 10 kHz, -56.5 dB at 1 MHz and at most -55.8 dB (873 kHz) at tt (`signoff sim signoff/bukaf.toml rejection --corner tt --samples 0`), against -86.6, -55.4 and -54.8 dB for the sections of the first drawing step (the same bench at d3e2877). The symmetric track orders, which bring the p/m difference of the supply coupling below 0.25 fF in each section, took 25 dB off the low-frequency term, but the term near the cutoff moved by only 1 dB, so it comes from another p/m difference of the drawing that this revision did not find. It stays 30 dB below the mismatch samples' worst.
+Without mismatch the extracted macro reads -111.9 dB at 10 kHz, -56.4 dB at 1 MHz and at most -55.8 dB (833 kHz) at tt (`signoff sim signoff/bukaf.toml rejection --corner tt --samples 0`, this revision), against -86.6, -55.4 and -54.8 dB for the sections of the first drawing step (the same bench at d3e2877). The symmetric track orders, which bring the p/m difference of the supply coupling below 0.25 fF in each section, took 25 dB off the low-frequency term, but the term near the cutoff moved by only 1 dB, so it comes from another p/m difference of the drawing that this revision did not find. It stays 30 dB below the mismatch samples' worst.
 
 ## Trim procedure
 
@@ -194,7 +196,7 @@ The cutoff is trimmed once at test, at 0.6 V and 27 C, with the operating load c
 4. The search measures codes 31 and 0, bisects for the pair of neighbouring codes that bracket 3.01 dB, measures two more codes on each side so that a non-monotonic step cannot trap it, and keeps the code closest to the target. It logs every code that it measured, in order.
 5. Load the chosen code with test_en cleared and take vdd_test to 0 V. The platform loads the same word after every reset.
 
-The search reports the macro as out of range, and the part is rejected, when the code is pinned at 0 or 31, when no two measured neighbours bracket the target, when a DAC step next to the best code moves the cutoff by more than 10 %, or when the best code misses the target by more than half its step. On the transistors the chosen code is 14 at tt, 24 at slow_cold and 5 at fast_hot, and 30 mismatch samples take codes 20 to 29 at slow_cold and 2 to 9 at fast_hot.
+The search reports the macro as out of range, and the part is rejected, when the code is pinned at 0 or 31, when no two measured neighbours bracket the target, when a DAC step next to the best code moves the cutoff by more than 10 %, or when the best code misses the target by more than half its step. On the transistors, with the bias core drawn, the chosen code is 15 at tt, 25 at slow_cold and 6 at fast_hot, and 30 mismatch samples take codes 20 to 28 at slow_cold and 2 to 8 at fast_hot.
 
 The procedure is the Python package `bukaf.trim`. A tester's recorded sweep (columns code, frequency_hz, and the real and imaginary part of the ratio at each frequency) replays through its command line:
 
@@ -212,7 +214,7 @@ The model's records are make targets outside CI (`make model-records MODEL_RECOR
 
 ## Curves
 
-The response and noise curves come from the datasheet runs of this revision (`make datasheet-runs`, both biquads and the test buffers extracted, every other block on its schematic), and the cutoff and HD3 curves from its model records at each corner (`make model-records MODEL_RECORD_CORNERS=tt,slow_cold,fast_hot`, on the same netlist). `make datasheet-plots` draws all four.
+The response and noise curves come from the datasheet runs of this revision (`make datasheet-runs`, both biquads, the test buffers and the bias core extracted, the levels above them on their schematics), and the cutoff and HD3 curves from its model records at each corner (`make model-records MODEL_RECORD_CORNERS=tt,slow_cold,fast_hot`, on the same netlist). `make datasheet-plots` draws all four.
 
 ![Magnitude response at the three corners with their trimmed codes (extracted)](plots/response_corners.png)
 
@@ -224,15 +226,20 @@ The response and noise curves come from the datasheet runs of this revision (`ma
 
 ## Layout
 
-Both biquads and the test buffer are drawn, each by a short gdstk script, and each is clean in the kit's KLayout DRC and matches its schematic in netgen LVS. The low-Q section measures 242.9 x 457.8 um, the high-Q section 230.2 x 425.6 um and the test buffer 32.3 x 16.7 um (placed twice). Every cell uses one finger width, each input quad is common-centroid over four n-wells at one distance from its centre, each cell's loads are interdigitated with a dummy unit at each end and their degeneration beside them, each slave is mirrored about its reference pair, and each node pair has one array of equal cap_cmim units with its bridges and a dummy ring. Matched rows, arrays and trunks are marked so that the chip's fill keeps off them (NoMetFiller for the metals, Activ and GatPoly nofill over the device bands). In their extractions the largest coupling between filter nodes of different pairs is 1.262 fF, the largest p/m difference of a node's capacitance 0.27 % and the largest p/m difference of a node's coupling to a supply 0.25 fF (`scripts/extraction_figures.py`). The bias blocks, the register and the top level are not drawn yet.
+Both biquads, the test buffer and the bias core are drawn, each by a short gdstk script, and each is clean in the kit's KLayout DRC and matches its schematic in netgen LVS. The low-Q section measures 242.9 x 457.8 um, the high-Q section 230.2 x 425.6 um, the test buffer 32.3 x 16.7 um (placed twice) and the bias core 327.2 x 149.4 um. Every cell uses one finger width, each input quad is common-centroid over four n-wells at one distance from its centre, each cell's loads are interdigitated with a dummy unit at each end and their degeneration beside them, each slave is mirrored about its reference pair, and each node pair has one array of equal cap_cmim units with its bridges and a dummy ring. Matched rows, arrays and trunks are marked so that the chip's fill keeps off them (NoMetFiller for the metals, Activ and GatPoly nofill over the device bands). In the sections' extractions the largest coupling between filter nodes of different pairs is 1.262 fF, the largest p/m difference of a node's capacitance 0.27 % and the largest p/m difference of a node's coupling to a supply 0.25 fF (`scripts/extraction_figures.py`). The register and the top level are not drawn yet.
+
+In the bias core the 164 NMOS units of the lock's mirrors (2/16 um, every gate on iref) form one common-centroid array with a ring of dummy units, in which every branch's centroid lies on the array's centre and every binary bit of the DAC is point-symmetric about it. The replica pair and its dummies are drawn as a cell's input quad at four fingers, the two dV resistor halves and the two halves of the half-supply divider are interdigitated with a dummy bar at each end, and each error amplifier has identical input wells and an interdigitated mirror. vbp, vbp_rep, vngm, vngm_rep, vcm and vbt_test leave on the top edge, towards the sections, and code[4:0] and test_en on the left edge, towards the register.
 
 ![Layout of the low-Q biquad](plots/biquad_lq_layout.png) ![Layout of the high-Q biquad](plots/biquad_hq_layout.png) ![Layout of the test buffer](plots/test_buffer_layout.png)
+
+![Layout of the bias core](plots/bias_core_layout.png)
 
 ## Not met and not built
 
 Every row of the specification is met at tt, slow_cold and fast_hot, so none is listed with a best figure here. The following are not built:
 
-- Both biquads and the test buffer are drawn and extracted. The bias blocks and the register are simulated on their schematics with estimated well and wire capacitance, and the macro has no layout, fill or LEF of its own.
+- Both biquads, the test buffer and the bias core are drawn and extracted. The register is simulated on its gate netlist, the levels above the leaves on their schematics with estimated wire capacitance, and the macro has no layout, fill or LEF of its own.
 - The p and m units of each capacitor array sit in alternate rows, not alternating within rows, so their centroids are 10 to 20 um apart (about 0.02 % of ratio at 10 ppm/um). Three attempts at a common-centroid plan are recorded in `doc/attempts/capacitor_centroids.md`.
 - The register's density rules are left to the chip's fill.
 - The noise figures are from .noise only, since ngspice's devices are silent in transient.
+- The architecture's 10 us start-up budget is missed at slow_cold (15.0 us against the row's 20 us).

@@ -243,3 +243,19 @@ The system bench measures its two tones in one transient, and ngspice's Gear int
 ## A tight chgtol cost the system bench half again its time points
 
 The system bench carried the register decks' chgtol of 1e-18 C from the time when no breakpoint grid kept a step off a clock edge. With the grid, the default chgtol took 12970 time points against 20070 at 10 ns steps, and ngspice ran the deck in 510 s against 847 s, with the same gains within 1.1e-4 dB and the same register words at all three corners. The grid itself cannot go: without it the run stopped at the first sclk edge with "timestep too small". Breakpoints are not a cheap way to shorten the step over a window either, since ngspice cuts the step after each one: 5 ns breakpoints over the last 25 us gave 32563 points.
+
+## Unit devices one by one made the macro's benches 40 % slower
+
+Magic writes every finger and every unit of the drawn bias core as an instance of its own, 380 transistors where the schematic has 56. With that extraction the distortion bench at tt took 154 s against 108 s with the bias blocks on their schematics, which would have taken CI past 30 minutes. `scripts/parallel_devices.py` now merges the transistors of one size whose terminals are the same into one instance with m equal to their count and the mean of their junction areas (the kit scales mismatch by 1/sqrt(m w l), so the spread of the sum is kept), and drops the dummies with every terminal on vss. The bias core's extraction has 56 transistors, the distortion bench took 117 s, and its figures and the bias core's own bench read the same to four or five digits as on the unmerged netlist (HD3 -50.4701 against -50.4702 dB, gmb at code 0 23.173 uS on both).
+
+## The drawn summing node took the lock's phase margin
+
+The first drawing of the bias core loaded the lock's summing node x with 148.5 fF, y with 118 fF and q with 140 fF, against about 35 fF in the schematic's estimates (10 fF of wire and 25 fF of well). Every Metal4 bridge between the block's two trunk groups sat at its bottom edge, so a net from the switch row to the replica rows ran down one trunk and up another, and each loop node ran the width of its row beside other tracks at a 0.8 um pitch. The lock's phase margin fell from 72.6 to 54.8 degrees at tt and to 48.8 degrees at fast_hot (cmloop bench). The lock rows now sit level with the switch row, each bridge at the height of the rows that it joins, and the loop nodes have an empty track and trunk place on each side. x, y and q read 70.8, 85.3 and 80.2 fF (31.3 fF of each the drawn well), and the margin 58.0, 63.9 and 50.8 degrees at tt, slow_cold and fast_hot.
+
+## Rules met while drawing the bias core
+
+The first resistor stacks drew every bar at the whole resistor's length, which the width of the dV pair (624 um) gave away; each bar is now the length over the bar count, and the extracted bars of every resistor add up to its schematic length. The iref track began at the first iref drain and left gate vias beyond its end (M2.c1). The dV source pair's 34 um Activ with 8 um dummy poly put its middle 25 um from the well taps (LU.a), so that device takes 1 um dummy poly. The five steering PMOS wells were 0.6 um apart (NW.b, 0.62 um), and the code and test_en tracks reached the edge without labels. KLayout DRC is clean and LVS matches.
+
+## The system bench stopped at an sclk edge at fast_hot
+
+With the bias core drawn, the nominal sample trims to code 6 at fast_hot instead of 5, so the system bench shifts in the words 25 and 6. Its transient then stopped at 24.01 us, at the falling sclk edge of the second word, with "timestep too small" and ngspice naming the node iref. The macro's nodes were quiet up to that point (within 0.2 mV of their levels over the last 100 ns), the same deck stopped at the same time with the bias core on its schematic, and it ran on with the words of code 5, so the circuit was not at fault. Newton stopped converging at that edge under reltol 1e-4: 40 iterations a time point instead of 10, or a gmin of 1e-13, stopped at the same time. A reltol of 5e-5 passes it, as do a chgtol of 1e-16 (40 % longer) and a 1e12 Ohm shunt on every node, which changes the circuit. The system bench now runs its transient at reltol 5e-5. Its fast_hot deck reached 25 us in 374 s against 369 s at reltol 1e-4 with the words of code 5 (repeat runs of our own), and its runs at tt and slow_cold read the same figures to five digits as at reltol 1e-4.

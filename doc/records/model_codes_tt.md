@@ -2,44 +2,44 @@
 
 This record is written by `scripts/model_records.py` (`make model-records`), which ran `signoff sim build/records/model/records.toml model_codes --corner tt --samples 0 -j 1 --out build/records/model/run_codes_tt`. Edits by hand are lost at the next run.
 
-The model is `model/bukaf.va` with its parameters taken in the same process from the model bench's block decks (the gmb lock, every cell size with its slaves and the test buffer, and the node capacitors) on the tt netlist of signoff/bukaf.toml (extracted biquad_lq, extracted biquad_hq, extracted test_buffer, every other block on its schematic), in mission mode at 0.6 V. The transistor figures come from the macro in the same process, trimmed at 0.6 V and 27 C to code 14.
+The model is `model/bukaf.va` with its parameters taken in the same process from the model bench's block decks (the gmb lock, every cell size with its slaves and the test buffer, and the node capacitors) on the tt netlist of signoff/bukaf.toml (extracted biquad_lq, extracted biquad_hq, extracted test_buffer, extracted bias_core, every other block on its schematic), in mission mode at 0.6 V. The transistor figures come from the macro in the same process, trimmed at 0.6 V and 27 C to code 15.
 
-The model's cutoff runs from 692.8 kHz at code 0 to 1338.0 kHz at code 31, in steps of 1.52 to 3.12 %. It is within 0.33 % of the transistors' at every code (worst at code 20).
+The model's cutoff runs from 692.6 kHz at code 0 to 1337.8 kHz at code 31, in steps of 1.53 to 3.12 %. It is within 0.12 % of the transistors' at every code (worst at code 27).
 
 | Code | Model cutoff (kHz) | Transistor cutoff (kHz) | Difference (%) |
 |---|---|---|---|
-| 0 | 692.82 | 694.67 | 0.2669 |
-| 1 | 714.44 | 716.18 | 0.2429 |
-| 2 | 735.12 | 737.16 | 0.2764 |
-| 3 | 756.71 | 758.60 | 0.2492 |
-| 4 | 777.29 | 779.48 | 0.2810 |
-| 5 | 799.12 | 801.14 | 0.2517 |
-| 6 | 819.34 | 821.65 | 0.2807 |
-| 7 | 841.74 | 843.86 | 0.2514 |
-| 8 | 861.45 | 863.84 | 0.2765 |
-| 9 | 883.08 | 885.83 | 0.3097 |
-| 10 | 903.76 | 906.20 | 0.2701 |
-| 11 | 924.40 | 927.16 | 0.2977 |
-| 12 | 946.51 | 949.00 | 0.2623 |
-| 13 | 966.15 | 968.91 | 0.2848 |
-| 14 | 987.47 | 990.57 | 0.3134 |
-| 15 | 1008.59 | 1011.34 | 0.2716 |
-| 16 | 1028.59 | 1031.62 | 0.2944 |
-| 17 | 1050.21 | 1053.61 | 0.3226 |
-| 18 | 1070.77 | 1073.74 | 0.2768 |
-| 19 | 1090.77 | 1094.04 | 0.2985 |
-| 20 | 1112.34 | 1115.97 | 0.3251 |
-| 21 | 1132.90 | 1136.05 | 0.2776 |
-| 22 | 1152.67 | 1156.11 | 0.2972 |
-| 23 | 1173.85 | 1177.64 | 0.3215 |
-| 24 | 1195.06 | 1198.35 | 0.2750 |
-| 25 | 1214.38 | 1217.93 | 0.2919 |
-| 26 | 1234.92 | 1238.79 | 0.3128 |
-| 27 | 1256.94 | 1260.74 | 0.3012 |
-| 28 | 1276.07 | 1279.70 | 0.2838 |
-| 29 | 1295.80 | 1299.72 | 0.3010 |
-| 30 | 1316.77 | 1321.02 | 0.3219 |
-| 31 | 1338.04 | 1341.71 | 0.2737 |
+| 0 | 692.58 | 692.98 | 0.0578 |
+| 1 | 714.22 | 714.62 | 0.0561 |
+| 2 | 734.87 | 735.37 | 0.0668 |
+| 3 | 756.48 | 756.96 | 0.0632 |
+| 4 | 777.03 | 777.61 | 0.0738 |
+| 5 | 798.89 | 799.44 | 0.0686 |
+| 6 | 819.09 | 819.73 | 0.0787 |
+| 7 | 841.51 | 842.12 | 0.0728 |
+| 8 | 861.19 | 861.89 | 0.0816 |
+| 9 | 882.79 | 883.62 | 0.0936 |
+| 10 | 903.50 | 904.25 | 0.0833 |
+| 11 | 924.12 | 924.99 | 0.0932 |
+| 12 | 946.26 | 947.06 | 0.0840 |
+| 13 | 965.88 | 966.77 | 0.0922 |
+| 14 | 987.16 | 988.18 | 0.1028 |
+| 15 | 1008.33 | 1009.24 | 0.0904 |
+| 16 | 1028.30 | 1029.32 | 0.0990 |
+| 17 | 1049.90 | 1051.05 | 0.1097 |
+| 18 | 1070.50 | 1071.52 | 0.0952 |
+| 19 | 1090.48 | 1091.61 | 0.1034 |
+| 20 | 1112.02 | 1113.29 | 0.1137 |
+| 21 | 1132.62 | 1133.73 | 0.0979 |
+| 22 | 1152.38 | 1153.59 | 0.1053 |
+| 23 | 1173.53 | 1174.88 | 0.1148 |
+| 24 | 1194.78 | 1195.97 | 0.0990 |
+| 25 | 1214.08 | 1215.36 | 0.1054 |
+| 26 | 1234.60 | 1236.00 | 0.1134 |
+| 27 | 1256.60 | 1258.15 | 0.1235 |
+| 28 | 1275.78 | 1277.11 | 0.1041 |
+| 29 | 1295.49 | 1296.93 | 0.1106 |
+| 30 | 1316.44 | 1318.00 | 0.1187 |
+| 31 | 1337.76 | 1339.12 | 0.1017 |
 
 ## Parameters at the first point (code 0)
 
@@ -47,38 +47,38 @@ The model's cutoff runs from 692.8 kHz at code 0 to 1338.0 kHz at code 31, in st
 |---|---|
 | code | 0 |
 | dv_units | 9 |
-| r_dv | 625.92 kOhm |
+| r_dv | 625.87 kOhm |
 | w_replica | 18.75 um |
 | w_lq_in | 84.42 um |
-| lock_lq_in | 0.96223 |
-| gain_lq_in | 13.031 |
+| lock_lq_in | 0.96186 |
+| gain_lq_in | 13.03 |
 | w_lq_damp | 56.28 um |
-| lock_lq_damp | 0.96223 |
-| gain_lq_damp | 12.996 |
+| lock_lq_damp | 0.96186 |
+| gain_lq_damp | 12.995 |
 | w_lq_loop | 75.04 um |
-| lock_lq_loop | 0.96223 |
-| gain_lq_loop | 13.02 |
+| lock_lq_loop | 0.96186 |
+| gain_lq_loop | 13.018 |
 | w_lq_int | 75.04 um |
-| lock_lq_int | 0.96223 |
-| gain_lq_int | 13.02 |
+| lock_lq_int | 0.96186 |
+| gain_lq_int | 13.018 |
 | w_hq_in | 75.04 um |
-| lock_hq_in | 0.96223 |
-| gain_hq_in | 13.02 |
+| lock_hq_in | 0.96186 |
+| gain_hq_in | 13.018 |
 | w_hq_damp | 56.28 um |
-| lock_hq_damp | 0.96223 |
-| gain_hq_damp | 12.996 |
+| lock_hq_damp | 0.96186 |
+| gain_hq_damp | 12.995 |
 | w_hq_loop | 75.04 um |
-| lock_hq_loop | 0.96223 |
-| gain_hq_loop | 13.02 |
+| lock_hq_loop | 0.96186 |
+| gain_hq_loop | 13.018 |
 | w_hq_int | 75.04 um |
-| lock_hq_int | 0.96223 |
-| gain_hq_int | 13.02 |
+| lock_hq_int | 0.96186 |
+| gain_hq_int | 13.018 |
 | tau | 136.0 ps |
-| a3 | 1.8911 |
+| a3 | 1.8914 |
 | c_in | 0.3752 pF |
 | c_lq1 | 2.8230 pF |
 | c_lq2 | 10.6424 pF |
 | c_hq1 | 7.3122 pF |
 | c_hq2 | 3.7898 pF |
 
-The data are in `build/records/model/cutoff_code_tt.csv`, `build/records/model/response_code_tt.csv`. The run took 2.0 min.
+The data are in `build/records/model/cutoff_code_tt.csv`, `build/records/model/response_code_tt.csv`. The run took 1.8 min.
