@@ -171,25 +171,11 @@ def probe_cell():
 
 
 def leaf_deck(corner):
-    lines = [f"* BUKAF bias core testbench",
+    lines = ["* BUKAF bias core testbench",
              f".include {corner.header}",
              f".include {corner.netlist}",
              *[f".include {level}" for level in bench.block_files(corner)],
-             "",
-             "* SUPPLIES",
-             f"vdd vdd 0 dc {bench.TRIM_VDD}",
-             "vdt vdd_test 0 dc 0",
-             "",
-             "* PTAT REFERENCE, sunk by the core, with the source's own impedance and pad",
-             f"biref vdd iref i = {bench.IREF}*(temper+273.15)/{bench.IREF_TNOM}",
-             f"rref vdd iref {bench.REFERENCE_RESISTANCE}",
-             f"cref iref 0 {bench.REFERENCE_CAPACITANCE}",
-             "",
-             "* CONTROL PINS at vdd levels, each from a 1 kOhm driver"]
-    for pin in [f"code{bit}" for bit in range(5)] + ["test_en"]:
-        lines += [f"vk_{pin} k_{pin} 0 dc 0",
-                  f"bd_{pin} d_{pin} 0 v = v(vdd)*v(k_{pin})",
-                  f"rd_{pin} d_{pin} {pin} {bench.PIN_RESISTANCE}"]
+             *bench.source_lines(corner)]
     lines += ["",
               "xdut iref code0 code1 code2 code3 code4 test_en vcm vbp vbp vngm vngm vbt_test vdd vdd_test 0",
               "+ bias_core",

@@ -89,21 +89,10 @@ def block_files(corner, extra=()):
             for block in BLOCKS + tuple(extra) if block not in defined]
 
 
-def deck(corner, title, levels=None, top="bukaf_core", extra=(), tone=None, supply_ramp=None,
-         pins=True, input_cm=None):
-    """Lines of a deck: models, cells, the macro with its pins driven, loads and the input.
-
-    tone = (amplitude_each_side, frequency) adds a differential sine for transients;
-    supply_ramp = (seconds, final_volts) ramps vdd from 0 in transients, while the
-    operating point and AC analyses keep 0.6 V; input_cm holds the input common mode at
-    that voltage from the source vcm_in instead of v(vdd)/2."""
-    lines = [f"* BUKAF {title} testbench",
-             f".include {corner.header}",
-             f".include {corner.netlist}"]
-    if levels is None:
-        levels = block_files(corner)
-    lines += [f".include {level}" for level in levels]
-    lines += [
+def source_lines(corner, supply_ramp=None, pins=True):
+    """The supplies, the PTAT reference into iref and the control pins code0..code4 and
+    test_en, each pin driven through 1 kOhm at vdd levels from a source vk_<pin> set to 0 or 1."""
+    lines = [
         "",
         "* SUPPLIES",
         f"vdd vdd 0 dc {TRIM_VDD}" + (f" pwl(0 0 {supply_ramp[0]} {supply_ramp[1]})" if supply_ramp else ""),
@@ -120,6 +109,24 @@ def deck(corner, title, levels=None, top="bukaf_core", extra=(), tone=None, supp
         lines += [f"vk_{pin} k_{pin} 0 dc 0",
                   f"bd_{pin} d_{pin} 0 v = v(vdd)*v(k_{pin})",
                   f"rd_{pin} d_{pin} {pin} {PIN_RESISTANCE}"]
+    return lines
+
+
+def deck(corner, title, levels=None, top="bukaf_core", extra=(), tone=None, supply_ramp=None,
+         pins=True, input_cm=None):
+    """Lines of a deck: models, cells, the macro with its pins driven, loads and the input.
+
+    tone = (amplitude_each_side, frequency) adds a differential sine for transients;
+    supply_ramp = (seconds, final_volts) ramps vdd from 0 in transients, while the
+    operating point and AC analyses keep 0.6 V; input_cm holds the input common mode at
+    that voltage from the source vcm_in instead of v(vdd)/2."""
+    lines = [f"* BUKAF {title} testbench",
+             f".include {corner.header}",
+             f".include {corner.netlist}"]
+    if levels is None:
+        levels = block_files(corner)
+    lines += [f".include {level}" for level in levels]
+    lines += source_lines(corner, supply_ramp, pins)
     lines += [
         "",
         "* INPUT at vdd/2 through 10 kOhm a side",

@@ -31,8 +31,8 @@ def read_figures(path, wanted=FIGURES):
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise SampleError(f"{path}: no {', '.join(missing)}")
-    code = figures.get("trim_code", 0)
-    if code != int(code) or not 0 <= code <= TOP_CODE:
+    code = figures.get("trim_code")
+    if code is not None and (code != int(code) or not 0 <= code <= TOP_CODE):
         raise SampleError(f"{path}: trim_code {code} is no code")
     return figures
 
