@@ -67,7 +67,7 @@ Every figure below comes from the spec check of `signoff run signoff/bukaf.toml 
 | hd3, 100 mVpp at 330 kHz | -38 dB | -50.6 dB | -51.3 dB | -49.0 dB | met |
 | noise, 10 kHz to 1.1 MHz | 350 uV rms | 279.6 uV | 268.7 uV | 292.7 uV | met |
 | cm_loop_pm, worst of the lock, master and four slaves at codes 0 and 31 | 45 deg | 62.3 deg | 67.6 deg | 55.8 deg | met |
-| cm_settle | 20 us | 6.0 us | 15.0 us | 4.3 us | met |
+| cm_settle, 10 us supply ramp, within 10 mV | 20 us | 6.0 us | 15.0 us | 4.3 us | met |
 | power, buffers off | 60 uW | 55.2 uW (91.9 uA) | | | met |
 | function_typical and function_corners, whole macro with trim_reg (5 ns steps) | 2 dB | 0.24 dB | 0.30 dB | 0.56 dB | met |
 | gain at 200 kHz, whole macro (system bench, no row) | | -0.05 dB | -0.05 dB | +0.08 dB | |
@@ -88,7 +88,7 @@ Every figure below comes from the spec check of `signoff run signoff/bukaf.toml 
 | flow_setup_slack, slow and fast Liberty, 5 % derate | 0 ns | 399.945 ns (slow) | | | met |
 | flow_hold_slack, slow and fast Liberty, 5 % derate | 0 ns | 0.129 ns (fast) | | | met |
 
-The input devices run at gmb/ID 6.26 /V and 5.30 uA at tt (6.30 /V at slow_cold and fast_hot, noise bench). Against the architecture's budgets, noise is 280 uV at tt (budget 290 uV) and 293 uV at worst (325 uV), and power 55.2 uW (56 uW). The worst loop margin is the gmb lock's at fast_hot, 55.8 degrees against a 55 degree budget, and 54.7 degrees at the ff_wcs crossing (`doc/crossings.md`). Start-up misses its 10 us budget at slow_cold (15.0 us), though the row holds.
+The input devices run at gmb/ID 6.26 /V and 5.30 uA at tt (6.30 /V at slow_cold and fast_hot, noise bench). Against the architecture's budgets, noise is 280 uV at tt (budget 290 uV) and 293 uV at worst (325 uV), and power 55.2 uW (56 uW). The worst loop margin is the gmb lock's at fast_hot, 55.8 degrees against a 55 degree budget, and 54.7 degrees at the ff_wcs crossing (`doc/crossings.md`). Start-up misses its 10 us budget at slow_cold (15.0 us after a 10 us ramp), though the row holds.
 
 The lock's gmb spread was measured on the drawn replica with `make lock-sigma`: the bias core's own bench over 40 fixed-seed mismatch samples at each corner, with a probe cell that has no mismatch of its own, so that the spread is the lock's alone. Sigma over mean of the probe's gmb at 0.6 V and 27 C is 2.71 % (code 0) and 2.75 % (code 31) at tt, 2.57 and 2.59 % at slow_cold, and 2.91 and 2.95 % at fast_hot, against a 4 % budget. A sigma from 40 samples is itself uncertain by about 11 % of its value. The trimmed codes of the nominal sample are 15, 25 and 6, and the 30 samples take codes 20 to 28 at slow_cold (CI) and 2 to 8 at fast_hot (`make trim-samples`, cutoff within 2.09 %, all 30 passing), which leaves 3 codes at the top at slow_cold and 2 at the bottom at fast_hot.
 

@@ -131,7 +131,7 @@ Figures come from the spec check of `signoff run signoff/bukaf.toml --only spec`
 | Amplitude for HD3 of -40 dB | 330 kHz | | 232 mVpp | 251 mVpp | 211 mVpp | model | model records |
 | Output noise (noise) | 10 kHz to 1.1 MHz, from .noise | 350 uV rms | 279.6 uV | 268.7 uV | 292.7 uV | extracted | noise |
 | Common-mode phase margin (cm_loop_pm) | worst of the lock, the master and four slaves, codes 0 and 31 | 45 deg | 62.3 deg | 67.6 deg | 55.8 deg | extracted | cmloop |
-| Common-mode settling (cm_settle) | supply ramp, outputs from either rail | 20 us | 6.0 us | 15.0 us | 4.3 us | extracted | startup |
+| Common-mode settling (cm_settle) | 10 us supply ramp, timed from its end, every node pair within 10 mV of its final value, outputs from either rail | 20 us | 6.0 us | 15.0 us | 4.3 us | extracted | startup |
 | Supply power (power) | 0.6 V, trimmed code, buffers off | 60 uW | 55.2 uW | | | extracted | power |
 | Function, whole macro (function_typical, function_corners) | trim_reg at transistor level, tones at 200 kHz and 2 MHz, 5 ns steps | 2 dB | 0.24 dB | 0.30 dB | 0.56 dB | extracted | system |
 | Gain at 200 kHz, whole macro | | | -0.05 dB | -0.05 dB | +0.08 dB | extracted | system |
@@ -143,6 +143,8 @@ Figures come from the spec check of `signoff run signoff/bukaf.toml --only spec`
 | Model agreement (model_agreement) | trimmed cutoff, same corner and code | 3 % | 0.09 % | 0.12 % | 0.32 % | model against extracted | model |
 | Cutoff range, codes 0 to 31 | mission mode at the corner | | 693 to 1338 kHz | 570 to 1096 kHz | 863 to 1669 kHz | model | model records |
 | Cutoff drift, 0 to 70 C at the corner's supply | trimmed code held | | 1.01 % | 1.03 % | 1.17 % | model | model records |
+
+A faster supply ramp settles later, because vbp then starts near vdd and the lock must slew it down. The figures are for a 10 us ramp.
 
 The function rows give the larger error of the 200 kHz and 2 MHz gains against the ideal Butterworth response. The whole-macro figures come from one transient at 5 ns steps, whose Gear integration still adds about 0.05 dB of loss at 2 MHz (at tt on the netlist of the previous drawing step the 2 MHz gain read -24.49 dB against -24.45 dB with 2.5 ns breakpoints over the window), so the true errors are about 0.05 dB smaller; the section rows come from AC analyses and carry no such error. The model's cutoff is within 0.46 % of the transistors' at every code and at every temperature of its records (0.12 % at tt and slow_cold). The model is differential only, and its HD3 is 4.1 to 4.8 dB lower than the transistors' at 100 mVpp, so its HD3 curve is an optimistic bound. Interpolated in log amplitude between the transistor points at 100 and 232 mVpp, the transistors reach -40 dB HD3 near 184 mVpp at tt.
 
@@ -242,4 +244,4 @@ Every row of the specification is met at tt, slow_cold and fast_hot, so none is 
 - The p and m units of each capacitor array sit in alternate rows, not alternating within rows, so their centroids are 10 to 20 um apart (about 0.02 % of ratio at 10 ppm/um). Three attempts at a common-centroid plan are recorded in `doc/attempts/capacitor_centroids.md`.
 - The register's density rules are left to the chip's fill.
 - The noise figures are from .noise only, since ngspice's devices are silent in transient.
-- The architecture's 10 us start-up budget is missed at slow_cold (15.0 us against the row's 20 us).
+- The architecture's 10 us start-up budget is missed at slow_cold (15.0 us after a 10 us ramp, against the row's 20 us).
